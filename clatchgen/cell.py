@@ -1,0 +1,311 @@
+# CML cell layout
+
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from . import devices
+from .devices import box, nm
+from .place import find_roles, order_pair
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Drawn:
+    name: str
+    width: int
+    height: int
+    library: gdstk.Library
+    pins: dict = field(default_factory=dict)        # net -> list of (layer name, box)
+    obstructions: list = field(default_factory=list)  # (layer name, box)
+
+
+class Sizing:
+    """Wire widths and cut counts from the electromigration budget."""
+
+    def __init__(self, template):
+        budget = template["electromigration"]
+        self.budget = budget
+        self.factor = budget["tail_spread"] * budget["derating"]
+
+    def width(self, current_ma, layer):
+        per_um = self.budget[f"{layer.lower()}_ma_per_um"]
+        return nm(current_ma * self.factor / per_um)
+
+    def cuts(self, current_ma, cut):
+        per_cut = self.budget["contact_ma" if cut == "Cont" else "via_ma"]
+        return math.ceil(current_ma * self.factor / per_cut - 1e-9)
+
+
+def snap_up(value, step):
+    return -(-value // step) * step
+
+
+def build(subckt, rules, template):
+    """Lay out a CML stage: loads, pair, stack diode, tail and tail resistor."""
+    roles = find_roles(subckt)
+    pair, loads = order_pair(roles, subckt.ports)
+    diode, tail = roles.diodes[0], roles.tails[0]
+    degeneration = roles.degeneration[0]
+    sizing = Sizing(template)
+    unit = template["bias"]["unit_tail_ma"]
+    tail_ma = unit * tail.params["Nx"]
+    layer = rules.layer
+    grid = nm(rules.grid)
+
+    site = template["site"]
+    height = nm(site["height"])
+    site_width = nm(site["width"])
+    rail_width = nm(template["rails"]["VEE"]["width"])
+    half_rail = rail_width // 2
+    m1_space = nm(rules.value("M1_e"))
+    mn_space = nm(rules.value("Mn_e"))
+    v1_end = nm(rules.value("V1_c1"))
+    vn_end = nm(rules.value("Vn_c1"))
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(subckt.name)
+    library.add(top)
+    pins = {}
+
+    def pin(net, layer_name, rect):
+        pins.setdefault(net, []).append((layer_name, rect))
+
+    # device cells, one per Nx
+    device_cells = {}
+    for device in (diode, *pair, tail):
+        nx = device.params["Nx"]
+        if nx not in device_cells:
+            device_cells[nx] = devices.npn13g2(rules, nx)
+            library.add(device_cells[nx])
+
+    # place the HBT row: diode, pair, tail, with shared substrate ties
+    row = [diode, pair[0], pair[1], tail]
+    stretch = [devices.NPN_STEP * (device.params["Nx"] - 1) for device in row]
+    terminals = [devices.npn13g2_terminals(device.params["Nx"]) for device in row]
+    tie = terminals[0]["tie"]
+    tie_width = terminals[0]["tie_width"]
+    pitch_base = -tie[0] + tie[0] + 2 * (-tie[0]) - tie_width  # 5800 for the kit's device
+    guard = template["guard"]
+    ring = nm(guard["ring_width"])
+    margin = snap_up(nm(rules.value("EXTB_c")) + nm(rules.value("Rppd_b")), grid)
+
+    # x positions of the device origins, left to right
+    xs = []
+    x = 0
+    for index, device in enumerate(row):
+        if index:
+            x += stretch[index - 1] + pitch_base
+        xs.append(x)
+    left_tie = xs[0] + tie[0]
+    right_tie = xs[-1] + stretch[-1] - tie[0]
+    ring_left = left_tie - ring
+    ring_right = right_tie + ring
+
+    # resistor sizes from the schematic
+    def resistor_cell(device, current_ma):
+        width, length = devices.resistor_width_length(device.kind, device.params)
+        cell, heads = devices.resistor(rules, device.kind, width, length, f"{subckt.name}_{device.name}",
+                                       needed=sizing.cuts(current_ma, "Cont"))
+        library.add(cell)
+        return cell, heads, width, length
+
+    load_cells = [resistor_cell(load, tail_ma) for load in loads]
+    degeneration_cell = resistor_cell(degeneration, tail_ma)
+
+    # cell outline: left margin, HBT ring, tail resistor, right margin
+    resistor_gap = snap_up(nm(rules.value("npnG2_c")) + nm(rules.value("EXTB_c"))
+                           + max(nm(rules.value("Rppd_b")), nm(rules.value("Sal_c"))), grid)
+    re_x = ring_right + resistor_gap
+    right_edge = re_x + degeneration_cell[2] + margin
+    origin_shift = snap_up(margin - ring_left, grid)
+    width = snap_up(right_edge + origin_shift, site_width)
+    shift = origin_shift + (width - (right_edge + origin_shift)) // 2 // grid * grid
+    xs = [x + shift for x in xs]
+    left_tie += shift
+    right_tie += shift
+    ring_left += shift
+    ring_right += shift
+    re_x += shift
+
+    # vertical plan
+    vref = template["rails"]["VREF"]
+    vref_low = nm(vref["center"] - vref["width"] / 2)
+    vref_high = nm(vref["center"] + vref["width"] / 2)
+    psd = terminals[0]["psd"]
+    band_top = snap_up(vref_high + 2 * mn_space + 1600, grid)
+    y_device = band_top - psd[1]
+    trans_top = y_device + terminals[0]["trans"][3]
+    top_zone = trans_top + 820
+    ring_bottom_inner = half_rail
+    ring_top = top_zone + m1_space
+    if ring_top + ring > height - half_rail:
+        raise LayoutError(f"{subckt.name}: the HBT row does not fit under the VCC rail")
+
+    # place devices
+    for device, x in zip(row, xs):
+        top.add(gdstk.Reference(device_cells[device.params["Nx"]], (x / 1000, y_device / 1000)))
+
+    def at(index, key):
+        x1, y1, x2, y2 = terminals[index][key]
+        return (xs[index] + x1, y_device + y1, xs[index] + x2, y_device + y2)
+
+    # rails and the substrate tie under VEE
+    box(top, layer("Metal1.drawing"), 0, -half_rail, width, half_rail)
+    box(top, layer("Metal1.drawing"), 0, height - half_rail, width, height + half_rail)
+    box(top, layer("Metal3.drawing"), 0, vref_low, width, vref_high)
+    pin("VEE", "Metal1", (0, -half_rail, width, half_rail))
+    pin("VCC", "Metal1", (0, height - half_rail, width, height + half_rail))
+    pin("VREF", "Metal3", (0, vref_low, width, vref_high))
+    tie_enclosure = nm(rules.value("npnG2_c"))
+    tie_inset = max(tie_enclosure, snap_up(nm(rules.value("Act_b")) // 2, grid))
+    activ_tie = (tie_inset, tie_enclosure, width - tie_inset, half_rail - tie_enclosure)
+    box(top, layer("Activ.drawing"), *activ_tie)
+    box(top, layer("pSD.drawing"), 0, 0, width, half_rail)
+    devices.cut_array(top, rules, "Cont", activ_tie[0] + 2 * m1_space, activ_tie[1], activ_tie[2] - 2 * m1_space,
+                      activ_tie[3], nm(rules.value("Cnt_c")), where=f"{subckt.name} VEE tie")
+
+    # guard ring: left, right and top sides, joined to the tie under VEE
+    # The ring touches the devices' own substrate ties, so it takes their
+    # pSD enclosure, and pSD fills the gap above the row.
+    sides = [(ring_left, activ_tie[3], ring_left + ring, ring_top + ring),
+             (ring_right - ring, activ_tie[3], ring_right, ring_top + ring),
+             (ring_left, ring_top, ring_right, ring_top + ring)]
+    for x1, y1, x2, y2 in sides:
+        box(top, layer("Activ.drawing"), x1, y1, x2, y2)
+        box(top, layer("pSD.drawing"), x1 - tie_enclosure, y1, x2 + tie_enclosure, y2 + tie_enclosure)
+        box(top, layer("Metal1.drawing"), x1, y1, x2, y2)
+    box(top, layer("pSD.drawing"), ring_left - tie_enclosure, y_device + psd[3] - tie_enclosure,
+        ring_right + tie_enclosure, ring_top + ring)
+    clearance = nm(rules.value("npnG2_e"))
+    enclosure = nm(rules.value("Cnt_c"))
+    devices.cut_array(top, rules, "Cont", ring_left, half_rail + m1_space, ring_left + ring,
+                      ring_top - clearance, enclosure, where=f"{subckt.name} guard")
+    devices.cut_array(top, rules, "Cont", ring_right - ring, half_rail + m1_space, ring_right,
+                      ring_top - clearance, enclosure, where=f"{subckt.name} guard")
+    devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
+                      ring_top + ring, enclosure, where=f"{subckt.name} guard")
+
+    current = tail_ma
+    m1_wide = sizing.width(current, "Metal1")
+    m2_wide = sizing.width(current, "Metal2")
+    m3_wide = sizing.width(current, "Metal3")
+    via_needed = sizing.cuts(current, "Via1")
+
+    def via_stack(x1, y1, x2, y2, cuts, needed, where):
+        for cut in cuts:
+            devices.cut_array(top, rules, cut, x1, y1, x2, y2, vn_end if cut == "Via2" else v1_end,
+                              needed=needed, where=where)
+
+    # pair emitters to the diode: M2 strap, a via array between the two
+    # devices' emitter metal, M1 to the diode's collector and base bars
+    diode_emitter = at(0, "E")
+    emitter_1, emitter_2 = at(1, "E"), at(2, "E")
+    base_1 = at(1, "B")
+    junction = (diode_emitter[2] + mn_space, base_1[0] - m1_space)
+    box(top, layer("Metal2.drawing"), junction[0], emitter_1[1], emitter_2[2], emitter_1[3])
+    via_stack(junction[0], emitter_1[1], junction[1], emitter_1[3], ["Via1"], via_needed,
+              f"{subckt.name} pair emitters")
+    diode_collector, diode_base = at(0, "C"), at(0, "B")
+    junction_top = diode_collector[1] + max(m1_wide, diode_collector[3] - diode_collector[1])
+    box(top, layer("Metal1.drawing"), junction[0], diode_base[1], junction[1], junction_top)
+    box(top, layer("Metal1.drawing"), diode_collector[0], diode_collector[1], junction[1], junction_top)
+    box(top, layer("Metal1.drawing"), diode_base[0], diode_base[1], junction[1], diode_base[3])
+
+    # diode emitter to the tail collector over a Metal3 track above the row
+    track = (top_zone - m3_wide - vn_end, top_zone)
+    if track[0] < trans_top:
+        track = (trans_top, trans_top + m3_wide)
+    box(top, layer("Metal2.drawing"), diode_emitter[0], diode_emitter[1], diode_emitter[2], top_zone)
+    via_stack(diode_emitter[0], trans_top, diode_emitter[2], top_zone, ["Via2"], via_needed,
+              f"{subckt.name} diode emitter")
+    tail_collector = at(3, "C")
+    tail_centre = (tail_collector[0] + tail_collector[2]) // 2
+    stub = max(m1_wide, tail_collector[2] - tail_collector[0])
+    stub_box = (tail_centre - stub // 2, tail_collector[1], tail_centre + stub // 2, top_zone)
+    box(top, layer("Metal1.drawing"), *stub_box)
+    box(top, layer("Metal2.drawing"), stub_box[0], trans_top, stub_box[2], top_zone)
+    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1"], via_needed,
+              f"{subckt.name} tail collector")
+    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via2"], via_needed,
+              f"{subckt.name} tail collector")
+    box(top, layer("Metal3.drawing"), diode_emitter[0], trans_top, stub_box[2], top_zone)
+
+    # tail base to the VREF rail
+    tail_base = at(3, "B")
+    base_width = nm(0.4)
+    base_x = (tail_base[0] + tail_base[2]) // 2
+    pad = (base_x - base_width, vref_low, base_x + base_width, vref_high)
+    box(top, layer("Metal1.drawing"), base_x - base_width // 2, vref_low, base_x + base_width // 2, tail_base[3])
+    box(top, layer("Metal1.drawing"), *pad)
+    box(top, layer("Metal2.drawing"), *pad)
+    via_stack(*pad, ["Via1", "Via2"], 2, f"{subckt.name} tail base")
+
+    # pair bases down to their input pins
+    pin_length = nm(template["pins"]["length"])
+    pin_bottom = half_rail + mn_space
+    for index in (1, 2):
+        base = at(index, "B")
+        x_mid = (base[0] + base[2]) // 2
+        net = row[index].nets["b"]
+        stub_top = base[3]
+        box(top, layer("Metal1.drawing"), x_mid - base_width // 2, pin_bottom, x_mid + base_width // 2, stub_top)
+        pad = (x_mid - base_width, pin_bottom, x_mid + base_width, pin_bottom + pin_length)
+        box(top, layer("Metal1.drawing"), *pad)
+        box(top, layer("Metal2.drawing"), *pad)
+        via_stack(*pad, ["Via1"], 2, f"{subckt.name} base {net}")
+        pin(net, "Metal2", pad)
+
+    # pair collectors up to their loads
+    for index, (load, (load_cell, heads, load_width, load_length)) in zip((1, 2), zip(loads, load_cells)):
+        collector = at(index, "C")
+        centre = (collector[0] + collector[2]) // 2
+        stub = max(m1_wide, collector[2] - collector[0])
+        stub_box = (centre - stub // 2, collector[1], centre + stub // 2, top_zone)
+        box(top, layer("Metal1.drawing"), *stub_box)
+        riser_width = max(m2_wide, stub)
+        load_x = centre - load_width // 2
+        head_bottom, head_top = heads
+        load_y = height - half_rail - head_top[3] + (head_top[3] - head_top[1]) // 2
+        top.add(gdstk.Reference(load_cell, (load_x / 1000, load_y / 1000)))
+        head = (load_x + head_bottom[0], load_y + head_bottom[1], load_x + head_bottom[2], load_y + head_bottom[3])
+        landing = (head[0], head[1] - nm(0.6), head[2], head[3])
+        box(top, layer("Metal1.drawing"), *landing)
+        riser = (centre - riser_width // 2, trans_top, centre + riser_width // 2, landing[3])
+        box(top, layer("Metal2.drawing"), *riser)
+        via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1"], via_needed,
+                  f"{subckt.name} collector {row[index].name}")
+        via_stack(max(landing[0], riser[0]), landing[1], min(landing[2], riser[2]), landing[3], ["Via1"],
+                  via_needed, f"{subckt.name} load {load.name}")
+        net = row[index].nets["c"]
+        pin(net, "Metal2", riser)
+        upper = (load_x + head_top[0], load_y + head_top[1], load_x + head_top[2], load_y + head_top[3])
+        box(top, layer("Metal1.drawing"), upper[0], upper[1], upper[2], height - half_rail)
+
+    # tail emitter across the ring to the tail resistor, which ends on VEE
+    tail_emitter = at(3, "E")
+    re_cell, re_heads, re_width, re_length = degeneration_cell
+    re_bottom, re_top = re_heads
+    re_y = tail_emitter[1] - re_top[1] - (re_top[3] - re_top[1])
+    top.add(gdstk.Reference(re_cell, (re_x / 1000, re_y / 1000)))
+    landing = (re_x + re_top[0], re_y + re_top[1], re_x + re_top[2], tail_emitter[3])
+    box(top, layer("Metal1.drawing"), *landing)
+    box(top, layer("Metal2.drawing"), tail_emitter[0], tail_emitter[1], landing[2], tail_emitter[3])
+    via_stack(landing[0], max(landing[1], tail_emitter[1]), landing[2], tail_emitter[3], ["Via1"], via_needed,
+              f"{subckt.name} tail resistor")
+    lower = (re_x + re_bottom[0], re_y + re_bottom[1], re_x + re_bottom[2], re_y + re_bottom[3])
+    box(top, layer("Metal1.drawing"), lower[0], 0, lower[2], lower[3])
+
+    # outline and labels
+    box(top, layer("prBoundary.boundary"), 0, 0, width, height)
+    for net, shapes in pins.items():
+        layer_name, rect = shapes[0]
+        box(top, layer(f"{layer_name}.pin"), *rect)
+        top.add(gdstk.Label(net, ((rect[0] + rect[2]) / 2000, (rect[1] + rect[3]) / 2000),
+                            layer=layer(f"{layer_name}.text")[0], texttype=layer(f"{layer_name}.text")[1]))
+    return Drawn(subckt.name, width, height, library, pins)
+

@@ -1,0 +1,148 @@
+Design review
+=============
+
+Before any design work started, the plan went through a design review that was given only the requirements and
+the plan and stood apart from the writing of the plan. The review tried to break the plan with concrete cases in
+ordinary operation at the typical corner, at the limits, on errors and mode changes, and against the budgets. The
+cases were run with ngspice on the kit's models, the kit's DRC deck and an OpenROAD power-grid trial. Every finding
+below comes with the case that fails, and the plan was changed to fix each one before design work began. Rows R1 to
+R18 come from that review. Row C1 comes from a later reading of the plan. It holds for the plan as written, and it was
+worked by hand from the plan's own figures, without a simulation. When you change the architecture, the change goes
+through the same review before it is built, and its findings are added to this table.
+
+The last column names what covers the fix in the project today. Where the covering part is not built yet, the entry
+reads "not yet covered" and names the part that will cover it. The VCE limit in the failing cases is the
+specification's 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 24 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1 One-level tails exceed the VCE limit
+     - The tail of ``clatch_buf_1`` (pair at collector level) sees VCE 1.87 V at tt and 2.06 V at 3.15 V, 150 C, bcs.
+     - high
+     - A diode-connected npn13G2 of the tail's Nx is placed in series between the pair's emitters and every one-level
+       tail.
+     - The stack diode is in the schematics of ``clatch_buf_1`` and ``clatch_buf_2``. The headroom bench
+       ``benches/headroom.sp`` judges its spec row ``vce_max`` at the CI corners tt and slow. The sweep that judges
+       the same row at 2.85 V and 3.15 V, -40 C and 150 C is not built yet, nor is the input buffer.
+   * - R2 The Vref beta helper exceeds the VCE limit
+     - With its collector on VCC and its emitter on VREF the helper sees 1.91 V at tt and 2.10 V at 3.15 V, 150 C.
+     - high
+     - One or two diodes or a resistor in the helper's collector, with a bleed current large beside the block's base
+       current.
+     - Not yet covered. The headroom bench on ``clatch_vref_1`` over the sweep corners will cover it.
+   * - R3 A pair driven from followers exceeds the VCE limit
+     - The off side of the output buffer's pair sees two VBE, 1.79 V at tt and 1.92 V at -40 C, wcs.
+     - high
+     - A series diode, or a cascode based one VBE below VCC, in each collector.
+     - Not yet covered. The headroom bench on ``clatch_outbuf_1`` will cover it.
+   * - R4 The worst headroom case was never simulated
+     - The VCE row was judged only at tt (3.0 V) and slow (2.85 V), so 3.15 V at 150 C never ran.
+     - high
+     - The VCE row is judged at ``vdd = [2.85, 3.15]`` and ``temp = [-40, 150]``.
+     - Not yet covered. The rows with that ``at`` in ``signoff/sweep.toml`` will cover it, and the sweep is not built
+       yet.
+   * - R5 The second flip-flop was clocked at collector level
+     - FF1's Q at 3.0 V and 2.7 V on FF2's clock pair gives VCE 0.15 V and VBC +0.91 V, and the swing falls from
+       0.29 V to 0.24 V.
+     - medium
+     - Every port has a stated level (L0 or L1), and a follower stage sits between the two flip-flops.
+     - Partly covered. The ports of the buffers carry L0 and L1 in their configuration. The dividers are not built,
+       and their logic check at both corners with a headroom row on their clock pairs will cover the rest.
+   * - R6 Crossing delays disagree with signoff's arcs
+     - A 61 mV offset in the level shift gives crossing delays of -2.5 ps and +4.0 ps where the single-ended delays are
+       0.6 ps and 0.9 ps, against a tolerance of 5% or 2 ps.
+     - high
+     - Every arc is characterised single-ended. The crossing delay is kept only as a column of the CSV.
+     - Not yet covered. The ``arcs`` check on ``clatch_lshift_1`` and a hand calculation of one arc will cover it.
+   * - R7 The rule table could not be read
+     - ``LBE_h`` is the string "No value", ``Cnt_c_sram`` (0.006) is off the 5 nm grid, and several 0.0 entries mean
+       that overlap is allowed.
+     - high
+     - Such entries are kept with a flag. Only a used key that is missing, non-numeric or off-grid stops the run.
+     - The unit tests in ``tests/test_rules.py``.
+   * - R8 The M1.c probe could never pass
+     - A contact one grid outside Metal1 fires M1.c, Cnt.h and M1.c1 on the same shape (kit deck, 127 s).
+     - medium
+     - ``rules/kinds.csv`` lists the companion rules allowed for each probe, and a zero-enclosure probe keeps the
+       opposite side at the endcap value.
+     - Not yet covered. The probe report showing M1.c passing with its companions will cover it.
+   * - R9 Schematic-side LVS faults cannot fail LVS
+     - An Nx exchange in the schematic is followed by the generator and still matches, while a layout-side patch makes
+       ``signoff extract`` refuse the netlist that the toggle table needs.
+     - high
+     - LVS faults are planted on the layout side. A separate schematic-side fault is caught by a project command that
+       compares the toggle table with the committed one.
+     - Not yet covered. The two ``[[fault]]`` entries of the asymmetric latch will cover it.
+   * - R10 The only-contact fault could not fail
+     - A 2 mA tail reaches 2.71 mA at bcs, -40 C, 3.15 V and needs at least 10 contacts or 7 vias, so removing one
+       leaves the node connected.
+     - medium
+     - The patch removes the whole contact or via array at the one cut that joins the tail collector to the pair
+       emitters.
+     - The ``[[fault]]`` entry ``tail_contact`` on the buffer in ``signoff/clatchgen.toml``, which must fail ``lvs``.
+   * - R11 The D and CLK swap had no valid target
+     - "lvs or logic" is no ``fails`` value, and a change of port order alone keeps every net name.
+     - medium
+     - ``ports`` fixes the order meant, and the first trial names the one check that catches the swap. If none does,
+       the entry becomes a ``tool:`` row and the smallest project check stands in.
+     - Not yet covered. The ``[[fault]]`` entry on the latch will cover it.
+   * - R12 The external Vref override fought the helper
+     - Forcing VREF 60 mV below its natural 1.256 V makes the source sink 3.5 mA (ICMAX at Nx = 1), and 7.2 mA at
+       100 mV below.
+     - medium
+     - The trim input VREF_ADJ injects current into the reference node through a series resistor.
+     - Not yet covered. The bias bench rows at plus and minus 20% trim on ``clatch_vref_1`` will cover it.
+   * - R13 Metal5 straps cannot cross the rows
+     - The kit's technology LEF makes Metal5 horizontal, and pdngen stops with PDN-0179.
+     - medium
+     - Vertical TopMetal1 straps, with the rail widths following from their pitch.
+     - Not yet covered. The run of the routed block will cover it.
+   * - R14 The termination could not be a row cell
+     - Without a VCC rail, signoff's ``lef`` check finds no USE POWER pin with a rail across the whole width.
+     - medium
+     - The termination carries the VREF, VCC and VEE rails through.
+     - Not yet covered. The ``lef`` and ``abutment`` checks on ``clatch_term_1`` will cover it.
+   * - R15 Slow-corner junctions run past the model range
+     - Self-heating of about 11 K/mW puts tails at 148 C to 163 C at the 125 C corner, while the EM limits hold for
+       11 years at 105 C.
+     - medium
+     - Every HBT's junction temperature is recorded, figures above 125 C are marked as extrapolated, and the EM margin
+       at 125 C is stated.
+     - Not yet covered. The junction temperature column of the characterisation CSV and the margin in
+       ``doc/template.rst`` will cover it.
+   * - R16 The CI budget did not hold
+     - At 0.44 s per latch delay point and 4.8 s per 100 cycles of a 19-HBT divider, a 5 by 5 grid takes about
+       70 min against 60 min.
+     - medium
+     - Grids are fixed by a count of runs (4 by 4 for delay and slew, 2 by 2 for setup and hold by secant), the
+       sensitivity point and the independent bench get budget lines, and every stage's time is printed.
+     - ``.ci/run`` prints each stage's time beside its line in every CI log.
+   * - R17 HBT cells must not be flattened
+     - The layout rules (section "Bipolar Design Rules") forbid a flattened HBT cell and any shape but connection
+       metal inside TRANS, and recognise devices by TRANS with a TEXT label.
+     - high
+     - Every npn13G2 is its own GDS cell per Nx, equal in polygons and label to the kit's predefined device.
+     - ``tests/test_devices.py`` compares each cell with the kit's PCell for Nx 1 to 10 by an XOR of every layer and
+       a label compare.
+   * - R18 The tail current swings by a third
+     - A mirror referenced by a resistor from VCC gives 1.37 mA to 2.71 mA for a 2 mA tail over the sweep.
+     - medium
+     - The mirror is fed from a supply-independent reference, and the template study states the limit met, with 10%
+       as the goal.
+     - Not yet covered. The bias bench on ``clatch_vref_1`` over the sweep will cover it.
+   * - C1 The block's level-shift rule shifts the dividers' clocks twice
+     - Input buffer, ``clatch_lshift_1`` and the followers of ``clatch_div2_1`` put the clock pair's emitters at
+       VCC - 3 VBE, which is 0.31 V at 3.0 V, 27 C and about 0 V at 2.85 V, -40 C, where the tail needs about 0.2 V.
+     - high
+     - A level shift goes only in front of L1 clock inputs (the latches). The L0 clock inputs of ``clatch_div2_1`` and
+       ``clatch_div4_1`` are driven from collector-level outputs directly, and the netlist of ``div4_top`` is checked
+       for matching port levels on every connection.
+     - Not yet covered. The dividers and the routed block are built later, and the case is on the pending list. The
+       port-level check on ``div4_top`` and the divider logic at both corners will cover it.

@@ -1,0 +1,4 @@
+.subckt cell A VEE
+XR1 A VEE VEE rsil w=1u l=1u
+.lib cornerHBT.lib hbt_typ
+.ends cell

@@ -1,0 +1,3 @@
+.subckt cell A VEE
+XR1 A VEE VEE rsil w=1u l=1u
+.ends other

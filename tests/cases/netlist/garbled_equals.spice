@@ -1,0 +1,4 @@
+.subckt cell A VEE
+XR1 A VEE VEE rsil w=1u l=1u
+XQ1 = =
+.ends cell

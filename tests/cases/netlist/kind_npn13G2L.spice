@@ -1,0 +1,3 @@
+.subckt cell A B VEE
+XQ1 A B VEE VEE npn13G2L Nx=1
+.ends cell

@@ -1,0 +1,6 @@
+.subckt first A VEE
+XR1 A VEE VEE rsil w=1u l=1u
+.ends
+.subckt second A VEE
+XR1 A VEE VEE rsil w=1u l=1u
+.ends

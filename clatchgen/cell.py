@@ -94,12 +94,28 @@ def build(subckt, rules, template):
     ring = nm(guard["ring_width"])
     margin = snap_up(nm(rules.value("EXTB_c")) + nm(rules.value("Rppd_b")), grid)
 
+    # widths of the tail current path
+    m1_wide = sizing.width(tail_ma, "Metal1")
+    m2_wide = sizing.width(tail_ma, "Metal2")
+    m3_wide = sizing.width(tail_ma, "Metal3")
+    via_needed = sizing.cuts(tail_ma, "Via1")
+
+    # Widen the gap between the diode and the pair until the M1 junction
+    # that carries the tail current up to the diode's collector is as wide
+    # as the budget asks; the two substrate ties then stand apart.
+    diode_emitter_right = terminals[0]["E"][2]
+    collector_1 = terminals[1]["C"]
+    stub_1 = max(m1_wide, collector_1[2] - collector_1[0])
+    stub_left = (collector_1[0] + collector_1[2]) // 2 - stub_1 // 2
+    available = stretch[0] + pitch_base + stub_left - m1_space - diode_emitter_right - mn_space
+    extra = snap_up(max(0, m1_wide - available), grid)
+
     # x positions of the device origins, left to right
     xs = []
     x = 0
     for index, device in enumerate(row):
         if index:
-            x += stretch[index - 1] + pitch_base
+            x += stretch[index - 1] + pitch_base + (extra if index == 1 else 0)
         xs.append(x)
     left_tie = xs[0] + tie[0]
     right_tie = xs[-1] + stretch[-1] - tie[0]
@@ -140,7 +156,8 @@ def build(subckt, rules, template):
     band_top = snap_up(vref_high + 2 * mn_space + 1600, grid)
     y_device = band_top - psd[1]
     trans_top = y_device + terminals[0]["trans"][3]
-    top_zone = trans_top + 820
+    collector_low = y_device + terminals[0]["C"][1]
+    top_zone = max(trans_top + 820, collector_low + m1_wide)
     ring_bottom_inner = half_rail
     ring_top = top_zone + m1_space
     if ring_top + ring > height - half_rail:
@@ -190,11 +207,6 @@ def build(subckt, rules, template):
     devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
                       ring_top + ring, enclosure, where=f"{subckt.name} guard")
 
-    current = tail_ma
-    m1_wide = sizing.width(current, "Metal1")
-    m2_wide = sizing.width(current, "Metal2")
-    m3_wide = sizing.width(current, "Metal3")
-    via_needed = sizing.cuts(current, "Via1")
 
     def via_stack(x1, y1, x2, y2, cuts, needed, where):
         for cut in cuts:
@@ -205,8 +217,10 @@ def build(subckt, rules, template):
     # devices' emitter metal, M1 to the diode's collector and base bars
     diode_emitter = at(0, "E")
     emitter_1, emitter_2 = at(1, "E"), at(2, "E")
-    base_1 = at(1, "B")
-    junction = (diode_emitter[2] + mn_space, base_1[0] - m1_space)
+    base_1, collector_1 = at(1, "B"), at(1, "C")
+    collector_stub = max(m1_wide, collector_1[2] - collector_1[0])
+    collector_left = (collector_1[0] + collector_1[2]) // 2 - collector_stub // 2
+    junction = (diode_emitter[2] + mn_space, min(base_1[0], collector_left) - m1_space)
     box(top, layer("Metal2.drawing"), junction[0], emitter_1[1], emitter_2[2], emitter_1[3])
     via_stack(junction[0], emitter_1[1], junction[1], emitter_1[3], ["Via1"], via_needed,
               f"{subckt.name} pair emitters")

@@ -1,25 +1,26 @@
 # Cell library contents
 
-# Pin roles of each cell. Input capacitances are in pF, taken from the
-# input-charge bench benches/char/capacitance.sp on the schematic at tt
-# (charge into A over a 0.3 V step); signoff's arcs check measures them again.
+# Pin roles of each cell. Input capacitances are in pF. Those of A and A_N
+# come from benches/char/capacitance.sp on the schematic at tt (charge into A
+# over a 0.3 V step). VREF drives only the tail's base, which is taken as
+# equal to one pair input and has not been simulated.
 CELLS = {
     "clatch_buf_1": {
         "pins": {
-            "A": {"direction": "input", "capacitance": 0.009, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.009, "level": "L0"},
+            "A": {"direction": "input", "capacitance": 0.0055, "level": "L0"},
+            "A_N": {"direction": "input", "capacitance": 0.0055, "level": "L0"},
             "Y": {"direction": "output", "function": "A", "level": "L0"},
             "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.005, "bias": True},
+            "VREF": {"direction": "input", "capacitance": 0.0055, "bias": True},
         },
     },
     "clatch_buf_2": {
         "pins": {
-            "A": {"direction": "input", "capacitance": 0.018, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.018, "level": "L0"},
+            "A": {"direction": "input", "capacitance": 0.011, "level": "L0"},
+            "A_N": {"direction": "input", "capacitance": 0.011, "level": "L0"},
             "Y": {"direction": "output", "function": "A", "level": "L0"},
             "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.010, "bias": True},
+            "VREF": {"direction": "input", "capacitance": 0.011, "bias": True},
         },
     },
 }

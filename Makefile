@@ -1,0 +1,62 @@
+# clatchgen
+
+PYTHON ?= .venv/bin/python
+CLATCHGEN = PYTHONPATH=$(CURDIR) $(PYTHON) -m clatchgen.cli
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: library setup rules layout views test pytest signoff pending commit-views clean
+
+library: setup rules layout views
+
+setup: .venv/done
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet "gdstk>=0.9" "PyYAML>=6" "pytest>=7"
+	touch $@
+
+# the rule table is built under build/ and held equal to the committed one
+rules:
+	$(CLATCHGEN) rules --output build/rules/sg13g2_rules.json
+
+layout:
+	$(CLATCHGEN) layout --rules rules/sg13g2_rules.json
+
+views:
+	$(CLATCHGEN) views
+
+# The stages and their budgets follow the CI table of the architecture;
+# stages whose parts are not built yet print so and take no time.
+test: setup
+	scripts/stage "install and unit tests" 4 $(MAKE) pytest
+	scripts/stage "rule table and probes" 4 $(MAKE) rules
+	scripts/stage "layout, extraction, views" 3 $(MAKE) layout views
+	@echo "== stage: characterisation, two corners: not built yet (on signoff/pending)"
+	@echo "== stage: routed block: not built yet (on signoff/pending)"
+	@echo "== stage: sensitivity point and independent bench: not built yet (on signoff/pending)"
+	scripts/stage "signoff run, faults included" 22 $(MAKE) signoff
+	@$(MAKE) --no-print-directory pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/clatchgen.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# copy freshly built views over the committed ones, after a deliberate change
+commit-views:
+	cp build/rules/sg13g2_rules.json rules/
+	cp build/lef/*.lef lef/
+	mkdir -p lib/tt lib/slow
+	cp build/lib/tt/*.lib lib/tt/
+	cp build/lib/slow/*.lib lib/slow/
+	cp build/verilog/*.v verilog/
+	cp build/cdl/*.cdl cdl/
+
+clean:
+	rm -rf build

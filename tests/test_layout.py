@@ -1,0 +1,121 @@
+# Cell layout from schematic, rule table and template
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from clatchgen import cell, netlist, template
+from clatchgen.rules import RuleTable, build_table
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+@pytest.fixture(scope="module")
+def table_data():
+    return build_table(PDK_ROOT, kinds_path=ROOT / "rules/kinds.csv", documented_path=ROOT / "rules/document.csv")
+
+
+@pytest.fixture
+def project(tmp_path, table_data):
+    # copy the inputs of one layout run into a scratch project
+    (tmp_path / "cells").mkdir()
+    for name in ("clatch_buf_1", "clatch_buf_2"):
+        shutil.copy(ROOT / "cells" / f"{name}.spice", tmp_path / "cells")
+    (tmp_path / "template").mkdir()
+    shutil.copy(ROOT / "template/cml.yaml", tmp_path / "template")
+    (tmp_path / "rules").mkdir()
+    (tmp_path / "rules/sg13g2_rules.json").write_text(json.dumps(table_data))
+    return tmp_path
+
+
+def clatchgen(project, *arguments):
+    print("clatchgen", *arguments)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "clatchgen.cli", *arguments], cwd=project, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_layout_writes_gds_and_lef(project):
+    result = clatchgen(project, "layout")
+    assert result.returncode == 0, result.stderr
+    for name in ("clatch_buf_1", "clatch_buf_2"):
+        assert (project / "build/gds" / f"{name}.gds").stat().st_size > 0
+        lef = (project / "build/lef" / f"{name}.lef").read_text()
+        for pin in ("A", "A_N", "Y", "Y_N", "VREF", "VCC", "VEE"):
+            assert f"PIN {pin}\n" in lef
+    assert "SIZE 0.48 BY 30.24" in (project / "build/lef/clatch_site.lef").read_text()
+
+
+def test_layout_of_one_buffer_is_quick(table_data):
+    # one buffer, one core, CPU time
+    shape = template.load(ROOT / "template/cml.yaml")
+    subckt = netlist.parse(ROOT / "cells/clatch_buf_2.spice")
+    start = time.process_time()
+    drawn = cell.build(subckt, RuleTable(table_data), shape)
+    spent = time.process_time() - start
+    print(f"clatch_buf_2 laid out in {spent:.3f} s of CPU")
+    assert drawn.width % 480 == 0 and drawn.height == 30240
+    assert spent < 10
+
+
+def test_garbled_netlist_line_writes_nothing(project):
+    path = project / "cells/clatch_buf_1.spice"
+    path.write_text(path.read_text().replace("XQ1 Y_N A E VEE npn13G2 Nx=1", "XQ1 Y_N A E VEE npn13G2 Nx="))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 1
+    assert "clatch_buf_1.spice:6:" in result.stderr
+    assert not (project / "build/gds/clatch_buf_1.gds").exists()
+    assert not (project / "build/lef/clatch_buf_1.lef").exists()
+
+
+def test_unknown_device_is_refused(project):
+    path = project / "cells/clatch_buf_1.spice"
+    path.write_text(path.read_text().replace("XRE S VEE VEE rppd", "XRE S VEE VEE rhigh"))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 1
+    assert "rhigh" in result.stderr and "clatch_buf_1.spice:" in result.stderr
+
+
+@pytest.mark.parametrize("nx", ["0", "11"])
+def test_nx_outside_range_is_refused(project, nx):
+    path = project / "cells/clatch_buf_1.spice"
+    path.write_text(path.read_text().replace("XQT T VREF S VEE npn13G2 Nx=1", f"XQT T VREF S VEE npn13G2 Nx={nx}"))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 1
+    assert "Nx" in result.stderr
+
+
+def test_missing_used_rule_key_stops(project):
+    path = project / "rules/sg13g2_rules.json"
+    data = json.loads(path.read_text())
+    del data["rules"]["V1_b"]
+    path.write_text(json.dumps(data))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 1
+    assert "V1_b" in result.stderr
+    assert not (project / "build/gds/clatch_buf_1.gds").exists()
+
+
+def test_non_numeric_used_rule_value_stops(project):
+    path = project / "rules/sg13g2_rules.json"
+    data = json.loads(path.read_text())
+    data["rules"]["Rppd_c"]["value"] = "No value"
+    data["rules"]["Rppd_c"]["flag"] = "not a number"
+    path.write_text(json.dumps(data))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 1
+    assert "Rppd_c" in result.stderr
+
+
+def test_unknown_kit_stops(project):
+    result = clatchgen(project, "rules", "--kit", "nokit", "--output", "build/rules.json")
+    assert result.returncode == 1
+    assert "nokit" in result.stderr
+    assert not (project / "build/rules.json").exists()

@@ -23,24 +23,56 @@ X2B LOW HIGH Y2B Y2B_N VREF VCC2B 0 clatch_buf_2
 .control
 op
 
-* collector-emitter voltage of every HBT
+* collector-emitter voltage of every HBT, each instance in one input state
+let vce_1a_q1 = v(y1a_n) - v(x1a.e)
+let vce_1a_q2 = v(y1a) - v(x1a.e)
+let vce_1a_qd = v(x1a.e) - v(x1a.t)
+let vce_1a_qt = v(x1a.t) - v(x1a.s)
+let vce_1b_q1 = v(y1b_n) - v(x1b.e)
+let vce_1b_q2 = v(y1b) - v(x1b.e)
+let vce_1b_qd = v(x1b.e) - v(x1b.t)
+let vce_1b_qt = v(x1b.t) - v(x1b.s)
+let vce_2a_q1 = v(y2a_n) - v(x2a.e)
+let vce_2a_q2 = v(y2a) - v(x2a.e)
+let vce_2a_qd = v(x2a.e) - v(x2a.t)
+let vce_2a_qt = v(x2a.t) - v(x2a.s)
+let vce_2b_q1 = v(y2b_n) - v(x2b.e)
+let vce_2b_q2 = v(y2b) - v(x2b.e)
+let vce_2b_qd = v(x2b.e) - v(x2b.t)
+let vce_2b_qt = v(x2b.t) - v(x2b.s)
 let vce = vector(16)
-let vce[0] = v(y1a_n) - v(x1a.e)
-let vce[1] = v(y1a) - v(x1a.e)
-let vce[2] = v(x1a.e) - v(x1a.t)
-let vce[3] = v(x1a.t) - v(x1a.s)
-let vce[4] = v(y1b_n) - v(x1b.e)
-let vce[5] = v(y1b) - v(x1b.e)
-let vce[6] = v(x1b.e) - v(x1b.t)
-let vce[7] = v(x1b.t) - v(x1b.s)
-let vce[8] = v(y2a_n) - v(x2a.e)
-let vce[9] = v(y2a) - v(x2a.e)
-let vce[10] = v(x2a.e) - v(x2a.t)
-let vce[11] = v(x2a.t) - v(x2a.s)
-let vce[12] = v(y2b_n) - v(x2b.e)
-let vce[13] = v(y2b) - v(x2b.e)
-let vce[14] = v(x2b.e) - v(x2b.t)
-let vce[15] = v(x2b.t) - v(x2b.s)
+let vce[0] = vce_1a_q1
+let vce[1] = vce_1a_q2
+let vce[2] = vce_1a_qd
+let vce[3] = vce_1a_qt
+let vce[4] = vce_1b_q1
+let vce[5] = vce_1b_q2
+let vce[6] = vce_1b_qd
+let vce[7] = vce_1b_qt
+let vce[8] = vce_2a_q1
+let vce[9] = vce_2a_q2
+let vce[10] = vce_2a_qd
+let vce[11] = vce_2a_qt
+let vce[12] = vce_2b_q1
+let vce[13] = vce_2b_q2
+let vce[14] = vce_2b_qd
+let vce[15] = vce_2b_qt
+echo "vce_1a_q1 = $&vce_1a_q1"
+echo "vce_1a_q2 = $&vce_1a_q2"
+echo "vce_1a_qd = $&vce_1a_qd"
+echo "vce_1a_qt = $&vce_1a_qt"
+echo "vce_1b_q1 = $&vce_1b_q1"
+echo "vce_1b_q2 = $&vce_1b_q2"
+echo "vce_1b_qd = $&vce_1b_qd"
+echo "vce_1b_qt = $&vce_1b_qt"
+echo "vce_2a_q1 = $&vce_2a_q1"
+echo "vce_2a_q2 = $&vce_2a_q2"
+echo "vce_2a_qd = $&vce_2a_qd"
+echo "vce_2a_qt = $&vce_2a_qt"
+echo "vce_2b_q1 = $&vce_2b_q1"
+echo "vce_2b_q2 = $&vce_2b_q2"
+echo "vce_2b_qd = $&vce_2b_qd"
+echo "vce_2b_qt = $&vce_2b_qt"
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
 

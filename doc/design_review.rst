@@ -7,7 +7,7 @@ ordinary operation at the typical corner, at the limits, on errors and mode chan
 cases were run with ngspice on the kit's models, the kit's DRC deck and an OpenROAD power-grid trial. Every finding
 below comes with the case that fails, and the plan was changed to fix each one before design work began. Rows R1 to
 R18 come from that review. Row C1 comes from a later reading of the plan. It holds for the plan as written, and it was
-worked by hand from the plan's own figures, without a simulation. When you change the architecture, the change goes
+worked from the plan's own figures, without a simulation. When you change the architecture, the change goes
 through the same review before it is built, and its findings are added to this table.
 
 The last column names what covers the fix in the project today. Where the covering part is not built yet, the entry

@@ -10,6 +10,15 @@ from .devices import box, nm
 from .place import find_roles, order_pair
 
 
+# Wiring allowances in nm. They are room for the generator's own wiring,
+# not rule values, which all come from the rule table.
+SIGNAL_WIDTH = 400      # base and bias stubs
+TOP_ZONE = 820          # above TRANS, for the collector via arrays
+ROW_CLEARANCE = 1600    # between the VREF rail and the HBT row's substrate ties
+LOAD_LANDING = 600      # Metal1 below a load's head, for its via array
+PIN_CLEARANCE = 1000    # between the guard ring and the output pins
+
+
 class LayoutError(ValueError):
     pass
 
@@ -88,8 +97,7 @@ def build(subckt, rules, template):
     stretch = [devices.NPN_STEP * (device.params["Nx"] - 1) for device in row]
     terminals = [devices.npn13g2_terminals(device.params["Nx"]) for device in row]
     tie = terminals[0]["tie"]
-    tie_width = terminals[0]["tie_width"]
-    pitch_base = -tie[0] + tie[0] + 2 * (-tie[0]) - tie_width  # 5800 for the kit's device
+    pitch_base = -2 * tie[0] - terminals[0]["tie_width"]
     guard = template["guard"]
     ring = nm(guard["ring_width"])
     margin = snap_up(nm(rules.value("EXTB_c")) + nm(rules.value("Rppd_b")), grid)
@@ -153,11 +161,11 @@ def build(subckt, rules, template):
     vref_low = nm(vref["center"] - vref["width"] / 2)
     vref_high = nm(vref["center"] + vref["width"] / 2)
     psd = terminals[0]["psd"]
-    band_top = snap_up(vref_high + 2 * mn_space + 1600, grid)
+    band_top = snap_up(vref_high + 2 * mn_space + ROW_CLEARANCE, grid)
     y_device = band_top - psd[1]
     trans_top = y_device + terminals[0]["trans"][3]
     collector_low = y_device + terminals[0]["C"][1]
-    top_zone = max(trans_top + 820, collector_low + m1_wide)
+    top_zone = max(trans_top + TOP_ZONE, collector_low + m1_wide)
     ring_bottom_inner = half_rail
     ring_top = top_zone + m1_space
     if ring_top + ring > height - half_rail:
@@ -251,7 +259,7 @@ def build(subckt, rules, template):
 
     # tail base to the VREF rail
     tail_base = at(3, "B")
-    base_width = nm(0.4)
+    base_width = SIGNAL_WIDTH
     base_x = (tail_base[0] + tail_base[2]) // 2
     pad = (base_x - base_width, vref_low, base_x + base_width, vref_high)
     box(top, layer("Metal1.drawing"), base_x - base_width // 2, vref_low, base_x + base_width // 2, tail_base[3])
@@ -259,20 +267,33 @@ def build(subckt, rules, template):
     box(top, layer("Metal2.drawing"), *pad)
     via_stack(*pad, ["Via1", "Via2"], 2, f"{subckt.name} tail base")
 
-    # pair bases down to their input pins
+    # pin tracks: the true and complement pins of a pair on adjacent Metal2
+    # tracks, just left and right of the pair's centre line
+    pitch = nm(template["pins"]["pitch"])
+    pin_width = nm(template["pins"]["width"])
     pin_length = nm(template["pins"]["length"])
+    pair_centre = (sum(at(1, "B")[0::2]) + sum(at(2, "B")[0::2])) // 4
+    tracks = {1: pair_centre // pitch * pitch}
+    tracks[2] = tracks[1] + pitch
+    via = nm(rules.value("V1_a"))
+    pad_half = via // 2 + v1_end
+
+    # pair bases down to their input pins
     pin_bottom = half_rail + mn_space
+    levels = {1: pin_bottom + pin_length // 4, 2: pin_bottom + 3 * pin_length // 4}
     for index in (1, 2):
         base = at(index, "B")
         x_mid = (base[0] + base[2]) // 2
         net = row[index].nets["b"]
-        stub_top = base[3]
-        box(top, layer("Metal1.drawing"), x_mid - base_width // 2, pin_bottom, x_mid + base_width // 2, stub_top)
-        pad = (x_mid - base_width, pin_bottom, x_mid + base_width, pin_bottom + pin_length)
-        box(top, layer("Metal1.drawing"), *pad)
-        box(top, layer("Metal2.drawing"), *pad)
-        via_stack(*pad, ["Via1"], 2, f"{subckt.name} base {net}")
-        pin(net, "Metal2", pad)
+        track, level = tracks[index], levels[index]
+        box(top, layer("Metal1.drawing"), x_mid - base_width // 2, level - pad_half, x_mid + base_width // 2, base[3])
+        box(top, layer("Metal1.drawing"), min(x_mid, track - pad_half), level - pad_half,
+            max(x_mid, track + pad_half), level + pad_half)
+        stub = (track - pin_width // 2, pin_bottom, track + pin_width // 2, pin_bottom + pin_length)
+        box(top, layer("Metal2.drawing"), *stub)
+        via_stack(track - pad_half, level - pad_half, track + pad_half, level + pad_half, ["Via1"], 1,
+                  f"{subckt.name} base {net}")
+        pin(net, "Metal2", stub)
 
     # pair collectors up to their loads
     for index, (load, (load_cell, heads, load_width, load_length)) in zip((1, 2), zip(loads, load_cells)):
@@ -287,7 +308,7 @@ def build(subckt, rules, template):
         load_y = height - half_rail - head_top[3] + (head_top[3] - head_top[1]) // 2
         top.add(gdstk.Reference(load_cell, (load_x / 1000, load_y / 1000)))
         head = (load_x + head_bottom[0], load_y + head_bottom[1], load_x + head_bottom[2], load_y + head_bottom[3])
-        landing = (head[0], head[1] - nm(0.6), head[2], head[3])
+        landing = (head[0], head[1] - LOAD_LANDING, head[2], head[3])
         box(top, layer("Metal1.drawing"), *landing)
         riser = (centre - riser_width // 2, trans_top, centre + riser_width // 2, landing[3])
         box(top, layer("Metal2.drawing"), *riser)
@@ -295,8 +316,18 @@ def build(subckt, rules, template):
                   f"{subckt.name} collector {row[index].name}")
         via_stack(max(landing[0], riser[0]), landing[1], min(landing[2], riser[2]), landing[3], ["Via1"],
                   via_needed, f"{subckt.name} load {load.name}")
+
+        # output pin on its track above the guard ring, joined to the riser
         net = row[index].nets["c"]
-        pin(net, "Metal2", riser)
+        level = ring_top + ring + PIN_CLEARANCE + pin_length // 2
+        stub = (tracks[index] - pin_width // 2, level - pin_length // 2, tracks[index] + pin_width // 2,
+                level + pin_length // 2)
+        jog = (min(riser[2], stub[0]) if index == 1 else stub[0], level - pin_width // 2,
+               stub[2] if index == 1 else max(riser[0], stub[2]), level + pin_width // 2)
+        box(top, layer("Metal2.drawing"), *stub)
+        box(top, layer("Metal2.drawing"), *jog)
+        pin(net, "Metal2", stub)
+        pin(net, "Metal2", jog)
         upper = (load_x + head_top[0], load_y + head_top[1], load_x + head_top[2], load_y + head_top[3])
         box(top, layer("Metal1.drawing"), upper[0], upper[1], upper[2], height - half_rail)
 

@@ -1,26 +1,25 @@
 # Cell library contents
 
-# Pin roles of each cell. Input capacitances are in pF. Those of A and A_N
-# come from benches/char/capacitance.sp on the schematic at tt (charge into A
-# over a 0.3 V step). VREF drives only the tail's base, which is taken as
-# equal to one pair input and has not been simulated.
+# Pin roles of each cell. Input capacitances are in pF, from
+# benches/char/capacitance.sp on the schematics at tt: A and A_N as charge
+# over the 0.3 V step, VREF as small-signal capacitance at 1 GHz.
 CELLS = {
     "clatch_buf_1": {
         "pins": {
-            "A": {"direction": "input", "capacitance": 0.0055, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.0055, "level": "L0"},
+            "A": {"direction": "input", "capacitance": 0.0074, "level": "L0"},
+            "A_N": {"direction": "input", "capacitance": 0.0074, "level": "L0"},
             "Y": {"direction": "output", "function": "A", "level": "L0"},
             "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.0055, "bias": True},
+            "VREF": {"direction": "input", "capacitance": 0.0036, "bias": True},
         },
     },
     "clatch_buf_2": {
         "pins": {
-            "A": {"direction": "input", "capacitance": 0.011, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.011, "level": "L0"},
+            "A": {"direction": "input", "capacitance": 0.0146, "level": "L0"},
+            "A_N": {"direction": "input", "capacitance": 0.0146, "level": "L0"},
             "Y": {"direction": "output", "function": "A", "level": "L0"},
             "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.011, "bias": True},
+            "VREF": {"direction": "input", "capacitance": 0.0072, "bias": True},
         },
     },
 }

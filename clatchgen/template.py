@@ -13,7 +13,7 @@ REQUIRED = {
     "site": ("name", "width", "height"),
     "supply": ("nominal", "low", "high"),
     "rails": ("VCC", "VEE", "VREF"),
-    "pins": ("layer", "pitch", "length"),
+    "pins": ("layer", "pitch", "width", "length"),
     "guard": ("ring_width", "tie_width"),
     "electromigration": ("metal1_ma_per_um", "metal2_ma_per_um", "metal3_ma_per_um", "contact_ma", "via_ma",
                          "derating", "tail_spread"),

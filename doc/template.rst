@@ -26,7 +26,7 @@ Rails and pins
      - Metal3, 1.0 um wide, centre 4.0 um above the bottom edge, full width
      - provisional
    * - signal pins
-     - Metal2 stubs, 1.6 um long for inputs
+     - Metal2 stubs 0.26 um wide and 1.6 um long, centred on the kit's Metal2 tracks (pitch 0.48 um, offset 0)
      - provisional
    * - guard
      - a contacted ptap1 ring, 0.6 um wide, around the HBT row, tied to VEE through the row under the VEE rail
@@ -34,8 +34,9 @@ Rails and pins
 
 The rails are centred on the cell edges, so a flipped row shares them with its neighbour. The VEE rail carries the
 tail currents of a row between the vertical TopMetal1 straps of the block, whose pitch the block's power grid will
-set. Input pins sit below the VREF rail and output pins run from the pair's collectors up to the loads. Pins are not
-yet on adjacent Metal2 tracks, and that item stays open in ``signoff/pending``.
+set. The true and complement members of a pair sit on adjacent Metal2 tracks, just left and right of the pair's
+centre line, so the router reaches both the same way. Input pins lie between the VEE and VREF rails, and output pins
+lie above the guard ring, joined to the wide collector risers that carry the tail current to the loads.
 
 The npn13G2 devices of a cell stand in one row. Next to each other their own substrate ties coincide, which the
 layout rules allow (section 6.1.3, rule npnG2.f). The guard ring touches the outer ties of the row and takes their

@@ -1,0 +1,50 @@
+# Input capacitance by two simulations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from clatchgen import library
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    # run the bench in a copy so that its relative includes resolve
+    work = tmp_path_factory.mktemp("capacitance")
+    (work / "benches/char").mkdir(parents=True)
+    shutil.copytree(ROOT / "cells", work / "cells")
+    shutil.copy(ROOT / "benches/char/capacitance.sp", work / "benches/char")
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / "benches/char")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    print("running ngspice on benches/char/capacitance.sp")
+    result = subprocess.run([ngspice, "-b", "capacitance.sp"], cwd=work / "benches/char", capture_output=True,
+                            text=True, timeout=300,
+                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stderr[-2000:]
+    found = {name: float(value) for name, value in re.findall(r"^(\w+_pf) = (\S+)$", result.stdout, re.MULTILINE)}
+    expected = {f"buf_{size}_{kind}_pf" for size in (1, 2) for kind in ("charge", "ac", "vref")}
+    assert set(found) == expected, result.stdout[-2000:]
+    return found
+
+
+@pytest.mark.parametrize("size", [1, 2])
+def test_charge_agrees_with_small_signal(figures, size):
+    charge, small_signal = figures[f"buf_{size}_charge_pf"], figures[f"buf_{size}_ac_pf"]
+    print(f"clatch_buf_{size}: charge {charge:.5f} pF, small-signal {small_signal:.5f} pF")
+    assert abs(charge - small_signal) / small_signal < 0.1
+
+
+@pytest.mark.parametrize("size", [1, 2])
+def test_liberty_capacitance_is_the_measured_one(figures, size):
+    pins = library.CELLS[f"clatch_buf_{size}"]["pins"]
+    for pin in ("A", "A_N"):
+        assert pins[pin]["capacitance"] == pytest.approx(figures[f"buf_{size}_charge_pf"], rel=0.02)
+    assert pins["VREF"]["capacitance"] == pytest.approx(figures[f"buf_{size}_vref_pf"], rel=0.02)

@@ -29,8 +29,8 @@ specification's 1.6 V.
      - A diode-connected npn13G2 of the tail's Nx is placed in series between the pair's emitters and every one-level
        tail.
      - The stack diode is in the schematics of ``clatch_buf_1`` and ``clatch_buf_2``. The headroom bench
-       ``benches/headroom.sp`` judges its spec row ``vce_max`` at the CI corners tt and slow. The sweep that judges
-       the same row at 2.85 V and 3.15 V, -40 C and 150 C is not built yet, nor is the input buffer.
+       ``benches/headroom.sp`` judges its spec rows ``vce_max`` and ``vce_min`` at the CI corners tt and slow, each at
+       2.85 V and 3.15 V and at -40 C and 150 C. The input buffer is not built yet.
    * - R2 The Vref beta helper exceeds the VCE limit
      - With its collector on VCC and its emitter on VREF the helper sees 1.91 V at tt and 2.10 V at 3.15 V, 150 C.
      - high
@@ -46,14 +46,15 @@ specification's 1.6 V.
      - The VCE row was judged only at tt (3.0 V) and slow (2.85 V), so 3.15 V at 150 C never ran.
      - high
      - The VCE row is judged at ``vdd = [2.85, 3.15]`` and ``temp = [-40, 150]``.
-     - Not yet covered. The rows with that ``at`` in ``signoff/sweep.toml`` will cover it, and the sweep is not built
-       yet.
+     - Covered for the buffers. The rows ``vce_max`` and ``vce_min`` of ``signoff/clatchgen.toml`` carry that ``at``
+       at both CI corners. ``signoff/sweep.toml``, which adds the cornerHBT and cornerRES sweep, is not built yet.
    * - R5 The second flip-flop was clocked at collector level
      - FF1's Q at 3.0 V and 2.7 V on FF2's clock pair gives VCE 0.15 V and VBC +0.91 V, and the swing falls from
        0.29 V to 0.24 V.
      - medium
      - Every port has a stated level (L0 or L1), and a follower stage sits between the two flip-flops.
-     - Partly covered. The ports of the buffers carry L0 and L1 in their configuration. The dividers are not built,
+     - Partly covered. The ports of the buffers carry their level (L0) in ``clatchgen/library.py`` and their drive
+       and output levels in ``signoff/clatchgen.toml``. The dividers are not built,
        and their logic check at both corners with a headroom row on their clock pairs will cover the rest.
    * - R6 Crossing delays disagree with signoff's arcs
      - A 61 mV offset in the level shift gives crossing delays of -2.5 ps and +4.0 ps where the single-ended delays are
@@ -115,8 +116,8 @@ specification's 1.6 V.
      - medium
      - Every HBT's junction temperature is recorded, figures above 125 C are marked as extrapolated, and the EM margin
        at 125 C is stated.
-     - Not yet covered. The junction temperature column of the characterisation CSV and the margin in
-       ``doc/template.rst`` will cover it.
+     - Partly covered. ``doc/template.rst`` states the EM margin of 2 for 125 C. The junction temperature column of
+       the characterisation CSV is not built yet.
    * - R16 The CI budget did not hold
      - At 0.44 s per latch delay point and 4.8 s per 100 cycles of a 19-HBT divider, a 5 by 5 grid takes about
        70 min against 60 min.

@@ -30,7 +30,6 @@ class Drawn:
     height: int
     library: gdstk.Library
     pins: dict = field(default_factory=dict)        # net -> list of (layer name, box)
-    obstructions: list = field(default_factory=list)  # (layer name, box)
 
 
 class Sizing:
@@ -150,8 +149,6 @@ def build(subckt, rules, template):
     width = snap_up(right_edge + origin_shift, site_width)
     shift = origin_shift + (width - (right_edge + origin_shift)) // 2 // grid * grid
     xs = [x + shift for x in xs]
-    left_tie += shift
-    right_tie += shift
     ring_left += shift
     ring_right += shift
     re_x += shift
@@ -166,7 +163,6 @@ def build(subckt, rules, template):
     trans_top = y_device + terminals[0]["trans"][3]
     collector_low = y_device + terminals[0]["C"][1]
     top_zone = max(trans_top + TOP_ZONE, collector_low + m1_wide)
-    ring_bottom_inner = half_rail
     ring_top = top_zone + m1_space
     if ring_top + ring > height - half_rail:
         raise LayoutError(f"{subckt.name}: the HBT row does not fit under the VCC rail")
@@ -214,7 +210,6 @@ def build(subckt, rules, template):
                       ring_top - clearance, enclosure, where=f"{subckt.name} guard")
     devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
                       ring_top + ring, enclosure, where=f"{subckt.name} guard")
-
 
     def via_stack(x1, y1, x2, y2, cuts, needed, where):
         for cut in cuts:

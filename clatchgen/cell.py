@@ -107,13 +107,17 @@ def build(subckt, rules, template):
     m3_wide = sizing.width(tail_ma, "Metal3")
     via_needed = sizing.cuts(tail_ma, "Via1")
 
+    def collector_stub(collector):
+        # Metal1 above a collector bar, as wide as the bar or the tail current asks
+        centre = (collector[0] + collector[2]) // 2
+        width = max(m1_wide, collector[2] - collector[0])
+        return centre - width // 2, centre + width // 2
+
     # Widen the gap between the diode and the pair until the M1 junction
     # that carries the tail current up to the diode's collector is as wide
     # as the budget asks; the two substrate ties then stand apart.
     diode_emitter_right = terminals[0]["E"][2]
-    collector_1 = terminals[1]["C"]
-    stub_1 = max(m1_wide, collector_1[2] - collector_1[0])
-    stub_left = (collector_1[0] + collector_1[2]) // 2 - stub_1 // 2
+    stub_left = collector_stub(terminals[1]["C"])[0]
     available = stretch[0] + pitch_base + stub_left - m1_space - diode_emitter_right - mn_space
     extra = snap_up(max(0, m1_wide - available), grid)
 
@@ -220,10 +224,8 @@ def build(subckt, rules, template):
     # devices' emitter metal, M1 to the diode's collector and base bars
     diode_emitter = at(0, "E")
     emitter_1, emitter_2 = at(1, "E"), at(2, "E")
-    base_1, collector_1 = at(1, "B"), at(1, "C")
-    collector_stub = max(m1_wide, collector_1[2] - collector_1[0])
-    collector_left = (collector_1[0] + collector_1[2]) // 2 - collector_stub // 2
-    junction = (diode_emitter[2] + mn_space, min(base_1[0], collector_left) - m1_space)
+    base_1 = at(1, "B")
+    junction = (diode_emitter[2] + mn_space, min(base_1[0], collector_stub(at(1, "C"))[0]) - m1_space)
     box(top, layer("Metal2.drawing"), junction[0], emitter_1[1], emitter_2[2], emitter_1[3])
     via_stack(junction[0], emitter_1[1], junction[1], emitter_1[3], ["Via1"], via_needed,
               f"{subckt.name} pair emitters")
@@ -241,9 +243,7 @@ def build(subckt, rules, template):
     via_stack(diode_emitter[0], trans_top, diode_emitter[2], top_zone, ["Via2"], via_needed,
               f"{subckt.name} diode emitter")
     tail_collector = at(3, "C")
-    tail_centre = (tail_collector[0] + tail_collector[2]) // 2
-    stub = max(m1_wide, tail_collector[2] - tail_collector[0])
-    stub_box = (tail_centre - stub // 2, tail_collector[1], tail_centre + stub // 2, top_zone)
+    stub_box = (collector_stub(tail_collector)[0], tail_collector[1], collector_stub(tail_collector)[1], top_zone)
     box(top, layer("Metal1.drawing"), *stub_box)
     box(top, layer("Metal2.drawing"), stub_box[0], trans_top, stub_box[2], top_zone)
     via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1"], via_needed,
@@ -294,10 +294,10 @@ def build(subckt, rules, template):
     for index, (load, (load_cell, heads, load_width, load_length)) in zip((1, 2), zip(loads, load_cells)):
         collector = at(index, "C")
         centre = (collector[0] + collector[2]) // 2
-        stub = max(m1_wide, collector[2] - collector[0])
-        stub_box = (centre - stub // 2, collector[1], centre + stub // 2, top_zone)
+        stub_left, stub_right = collector_stub(collector)
+        stub_box = (stub_left, collector[1], stub_right, top_zone)
         box(top, layer("Metal1.drawing"), *stub_box)
-        riser_width = max(m2_wide, stub)
+        riser_width = max(m2_wide, stub_right - stub_left)
         load_x = centre - load_width // 2
         head_bottom, head_top = heads
         load_y = height - half_rail - head_top[3] + (head_top[3] - head_top[1]) // 2
@@ -317,8 +317,7 @@ def build(subckt, rules, template):
         level = ring_top + ring + PIN_CLEARANCE + pin_length // 2
         stub = (tracks[index] - pin_width // 2, level - pin_length // 2, tracks[index] + pin_width // 2,
                 level + pin_length // 2)
-        jog = (min(riser[2], stub[0]) if index == 1 else stub[0], level - pin_width // 2,
-               stub[2] if index == 1 else max(riser[0], stub[2]), level + pin_width // 2)
+        jog = (min(riser[2], stub[0]), level - pin_width // 2, max(riser[0], stub[2]), level + pin_width // 2)
         box(top, layer("Metal2.drawing"), *stub)
         box(top, layer("Metal2.drawing"), *jog)
         pin(net, "Metal2", stub)

@@ -1,17 +1,11 @@
 # Input capacitance by two simulations
 
-import os
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from clatchgen import library
-
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from spice import ROOT, run_ngspice
 
 
 @pytest.fixture(scope="module")
@@ -21,15 +15,10 @@ def figures(tmp_path_factory):
     (work / "benches/char").mkdir(parents=True)
     shutil.copytree(ROOT / "cells", work / "cells")
     shutil.copy(ROOT / "benches/char/capacitance.sp", work / "benches/char")
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / "benches/char")
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     print("running ngspice on benches/char/capacitance.sp")
-    result = subprocess.run([ngspice, "-b", "capacitance.sp"], cwd=work / "benches/char", capture_output=True,
-                            text=True, timeout=300,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1"))
+    result, figures = run_ngspice(work / "benches/char", "capacitance.sp")
     assert result.returncode == 0, result.stderr[-2000:]
-    found = {name: float(value) for name, value in re.findall(r"^(\w+_pf) = (\S+)$", result.stdout, re.MULTILINE)}
+    found = {name: value for name, value in figures.items() if name.endswith("_pf")}
     expected = {f"buf_{size}_{kind}_pf" for size in (1, 2) for kind in ("charge", "ac", "vref")}
     assert set(found) == expected, result.stdout[-2000:]
     return found

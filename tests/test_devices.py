@@ -3,22 +3,18 @@
 import os
 import shutil
 import subprocess
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from clatchgen import devices
-from clatchgen.rules import RuleTable, build_table
-
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from clatchgen.rules import RuleTable
+from spice import PDK_ROOT, ROOT
 
 
 @pytest.fixture(scope="module")
-def table():
-    return RuleTable(build_table(PDK_ROOT, kinds_path=ROOT / "rules/kinds.csv",
-                                 documented_path=ROOT / "rules/document.csv"))
+def table(table_data):
+    return RuleTable(table_data)
 
 
 def test_npn13g2_equals_kit_pcell(table, tmp_path):

@@ -1,15 +1,7 @@
 # Bench figures against a hand calculation
 
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 from clatchgen import netlist
-
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from spice import ROOT, headroom_deck, run_ngspice
 
 # kit values, resistors_mod.lib and cornerRES.lib (res_typ)
 RPPD_SHEET = 260.0          # ohm per square
@@ -23,22 +15,12 @@ def rppd_ohm(width_um, length_um):
 
 
 def run_bench(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    deck = ["* headroom bench on the schematics at tt", ".param vdd=3.0",
-            ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ",
-            f".include {ROOT / 'cells/clatch_buf_1.spice'}", f".include {ROOT / 'cells/clatch_buf_2.spice'}"]
-    deck += (ROOT / "benches/headroom.sp").read_text().splitlines()[1:]
-    (tmp_path / "bench.sp").write_text("\n".join(deck) + "\n")
+    headroom_deck(tmp_path, [ROOT / "cells/clatch_buf_1.spice", ROOT / "cells/clatch_buf_2.spice"])
     print("running ngspice on benches/headroom.sp at tt")
-    result = subprocess.run([ngspice, "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT),
-                                     OMP_NUM_THREADS="1"), timeout=300)
+    result, figures = run_ngspice(tmp_path)
     assert result.returncode == 0, result.stderr[-2000:]
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert {"swing_min", "swing_max", "tail_min_ma", "tail_max_ma"} <= set(figures), result.stdout[-2000:]
-    return {name: float(value) for name, value in figures.items()}
+    return figures
 
 
 def test_swing_and_tail_match_hand_calculation(tmp_path):

@@ -1,34 +1,17 @@
 # Headroom bench on stand-in cells
 
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from spice import ROOT, headroom_deck, run_ngspice
+
 STUBS = ROOT / "tests/cases/headroom/stub_cells.spice"
 
 
 def run(tmp_path, nodes, cells=STUBS):
     # the stand-ins hold every node, so only the reference branch needs the kit
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    parameters = " ".join(f"{name}={value}" for name, value in nodes.items())
-    deck = ["* headroom bench on stand-in cells", ".param vdd=3.0", f".param {parameters}",
-            ".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", f".include {cells}"]
-    deck += (ROOT / "benches/headroom.sp").read_text().splitlines()[1:]
-    (tmp_path / "bench.sp").write_text("\n".join(deck) + "\n")
-    print("running the headroom bench with", parameters)
-    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "bench.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1"))
-    figures = {}
-    for name, value in re.findall(r"^(vce_max|vce_min|swing_min|swing_max) = (\S+)$", result.stdout, re.MULTILINE):
-        figures[name] = float(value)
-    return result, figures
+    headroom_deck(tmp_path, [cells], nodes)
+    print("running the headroom bench with", nodes)
+    return run_ngspice(tmp_path, timeout=120)
 
 
 # pair emitter, tail collector and tail emitter of each stand-in

@@ -6,20 +6,12 @@ import shutil
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import pytest
 
 from clatchgen import cell, netlist, template
-from clatchgen.rules import RuleTable, build_table
-
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-@pytest.fixture(scope="module")
-def table_data():
-    return build_table(PDK_ROOT, kinds_path=ROOT / "rules/kinds.csv", documented_path=ROOT / "rules/document.csv")
+from clatchgen.rules import RuleTable
+from spice import ROOT
 
 
 @pytest.fixture

@@ -1,0 +1,40 @@
+# ngspice runs for the tests
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def run_ngspice(work, deck_name="bench.sp", timeout=300):
+    """Run one deck in WORK with the kit's .spiceinit, one thread, and return
+    the finished process and every 'name = number' line it printed."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(work) / ".spiceinit")
+    result = subprocess.run([ngspice, "-b", deck_name], cwd=work, capture_output=True, text=True, timeout=timeout,
+                            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1"))
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return result, figures
+
+
+def headroom_deck(work, cells, parameters=None):
+    """Write benches/headroom.sp at tt around the given cell files, as
+    signoff would, with the bench's own title line replaced."""
+    lines = ["* headroom bench at tt", ".param vdd=3.0"]
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
+    lines += [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
+    lines += [f".include {path}" for path in cells]
+    lines += (ROOT / "benches/headroom.sp").read_text().splitlines()[1:]
+    (Path(work) / "bench.sp").write_text("\n".join(lines) + "\n")

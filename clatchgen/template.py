@@ -1,5 +1,6 @@
 # Template reader
 
+import math
 from pathlib import Path
 
 import yaml
@@ -9,35 +10,68 @@ class TemplateError(ValueError):
     pass
 
 
-REQUIRED = {
-    "site": ("name", "width", "height"),
-    "supply": ("nominal", "low", "high"),
-    "rails": ("VCC", "VEE", "VREF"),
-    "pins": ("layer", "pitch", "width", "length"),
-    "guard": ("ring_width", "tie_width"),
-    "electromigration": ("metal1_ma_per_um", "metal2_ma_per_um", "metal3_ma_per_um", "contact_ma", "via_ma",
-                         "derating", "tail_spread"),
-    "bias": ("unit_tail_ma", "swing", "degeneration"),
+# Every key of the template and what it must hold: a number (positive), a
+# name, or the one layer that the generator reaches for that item. A key
+# outside this table is refused, so a misspelt key never goes unread.
+NUMBER = "number"
+NAME = "name"
+SCHEMA = {
+    "site": {"name": NAME, "width": NUMBER, "height": NUMBER},
+    "supply": {"nominal": NUMBER, "low": NUMBER},
+    "rails": {
+        "VCC": {"layer": ("Metal1", "the load heads and the HBT row reach VCC on Metal1"),
+                "width": NUMBER},
+        "VEE": {"layer": ("Metal1", "the substrate tie row under VEE is contacted to Metal1"),
+                "width": NUMBER},
+        "VREF": {"layer": ("Metal3", "each tail base reaches VREF through one Via1 and one Via2"),
+                 "width": NUMBER, "center": NUMBER},
+    },
+    "pins": {"layer": ("Metal2", "each pair base reaches its pin through one Via1"),
+             "pitch": NUMBER, "width": NUMBER, "length": NUMBER},
+    "guard": {"ring_width": NUMBER},
+    "electromigration": {key: NUMBER for key in (
+        "metal1_ma_per_um", "metal2_ma_per_um", "metal3_ma_per_um", "contact_ma", "via_ma", "derating",
+        "tail_spread")},
+    "bias": {"unit_tail_ma": NUMBER},
 }
 
 
 def load(path="template/cml.yaml"):
-    """Read the template and stop naming the first missing or non-numeric entry."""
+    """Read the template and stop naming the first key that is missing, unknown or of the wrong kind."""
     try:
         data = yaml.safe_load(Path(path).read_text())
     except OSError as error:
         raise TemplateError(f"{path}: cannot read: {error.strerror}") from None
     except yaml.YAMLError as error:
         raise TemplateError(f"{path}: not YAML: {error}") from None
-    if not isinstance(data, dict):
-        raise TemplateError(f"{path}: not a mapping")
-    for section, keys in REQUIRED.items():
-        if not isinstance(data.get(section), dict):
-            raise TemplateError(f"{path}: section {section} is missing")
-        for key in keys:
-            if key not in data[section]:
-                raise TemplateError(f"{path}: {section}.{key} is missing")
-            value = data[section][key]
-            if section not in ("rails",) and key not in ("name", "layer") and not isinstance(value, (int, float)):
-                raise TemplateError(f"{path}: {section}.{key} is {value!r}, not a number")
+    check(data, SCHEMA, path, "")
     return data
+
+
+def check(data, schema, path, prefix):
+    where = prefix.rstrip(".") or "the file"
+    if not isinstance(data, dict):
+        raise TemplateError(f"{path}: {where} is not a mapping")
+    for key in data:
+        if key not in schema:
+            raise TemplateError(f"{path}: {prefix}{key} is not a template key (the keys here are "
+                                f"{', '.join(prefix + name for name in schema)})")
+    for key, kind in schema.items():
+        name = prefix + key
+        if key not in data:
+            raise TemplateError(f"{path}: {name} is missing")
+        value = data[key]
+        if isinstance(kind, dict):
+            check(value, kind, path, name + ".")
+        elif kind == NUMBER:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise TemplateError(f"{path}: {name} is {value!r}, not a positive number")
+        elif kind == NAME:
+            if not isinstance(value, str) or not value.isidentifier():
+                raise TemplateError(f"{path}: {name} is {value!r}, not a name")
+        else:
+            layer, reason = kind
+            if value != layer:
+                raise TemplateError(f"{path}: {name} is {value!r}; the generator draws it on {layer} only, "
+                                    f"because {reason}")

@@ -6,6 +6,7 @@ import gdstk
 import pytest
 
 from clatchgen import cell, lef, netlist, place, template
+from clatchgen.rules import RuleTable
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = (ROOT / "cells/clatch_buf_1.spice").read_text()
@@ -29,7 +30,7 @@ def test_pair_order_follows_ports():
 
 def test_missing_stack_diode_is_refused():
     text = BUFFER.replace("XQD E E T VEE npn13G2 Nx=1\n", "").replace("XQT T VREF", "XQT E VREF")
-    with pytest.raises(place.PlaceError, match="clatch_buf_1 is not a CML stage"):
+    with pytest.raises(place.PlaceError, match="buffer:3: clatch_buf_1 has 0 stack diode"):
         place.find_roles(netlist.parse_text(text, "buffer"))
 
 
@@ -63,7 +64,22 @@ def test_width_scales_with_current():
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("  height: 30.24\n", ""), "site.height is missing"),
-    (lambda text: text.replace("via_ma: 0.4", "via_ma: lots"), "electromigration.via_ma"),
+    (lambda text: text.replace("VEE: {layer: Metal1, width: 3.0}", "VEE: {layer: Metal1}"), "rails.VEE.width is missing"),
+    (lambda text: text.replace(", center: 4.0}", "}"), "rails.VREF.center is missing"),
+    (lambda text: text.replace("via_ma: 0.4", "via_ma: lots"), "electromigration.via_ma is 'lots', not a positive"),
+    (lambda text: text.replace("ring_width: 0.6", "ring_width: 0"), "guard.ring_width is 0, not a positive"),
+    (lambda text: text.replace("ring_width: 0.6", "ring_width: true"), "guard.ring_width is True, not a positive"),
+    (lambda text: text.replace("ring_width: 0.6", "ring_width: .nan"), "guard.ring_width is nan"),
+    (lambda text: text.replace("VCC: {layer: Metal1, width: 3.0}", "VCC: {layer: Metal1, widht: 3.0}"),
+     "rails.VCC.widht is not a template key"),
+    (lambda text: text.replace("ring_width: 0.6", "ring_width: 0.6\n  tie_width: 1.0"),
+     "guard.tie_width is not a template key"),
+    (lambda text: text + "\nlevels: {L0: 1}\n", "levels is not a template key"),
+    (lambda text: text.replace("VREF: {layer: Metal3", "VREF: {layer: Metal4"),
+     "rails.VREF.layer is 'Metal4'; the generator draws it on Metal3 only"),
+    (lambda text: text.replace("  layer: Metal2\n", "  layer: Metal1\n"), "pins.layer is 'Metal1'"),
+    (lambda text: text.replace("  name: clatch_site", "  name: 12"), "site.name is 12, not a name"),
+    (lambda text: text.replace("bias:\n  unit_tail_ma: 1.0", "bias: 1.0"), "bias is not a mapping"),
     (lambda text: text + "\n  - [unbalanced\n", "not YAML"),
 ])
 def test_bad_template_is_refused(tmp_path, edit, message):
@@ -71,6 +87,19 @@ def test_bad_template_is_refused(tmp_path, edit, message):
     path.write_text(edit((ROOT / "template/cml.yaml").read_text()))
     with pytest.raises(template.TemplateError, match=message):
         template.load(path)
+
+
+def test_vcc_rail_follows_its_width(table_data, tmp_path):
+    shape = template.load(ROOT / "template/cml.yaml")
+    subckt = netlist.parse(ROOT / "cells/clatch_buf_1.spice")
+    rails = {}
+    for width in (3.0, 5.0):
+        shape["rails"]["VCC"]["width"] = width
+        drawn = cell.build(subckt, RuleTable(table_data), shape)
+        rails[width] = drawn.pins["VCC"][0][1]
+        print(width, rails[width])
+    assert rails[3.0] == (0, 28740, 29760, 31740)
+    assert rails[5.0] == (0, 27740, 29760, 32740)
 
 
 def test_missing_template_is_refused(tmp_path):

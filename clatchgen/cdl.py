@@ -1,6 +1,6 @@
 # CDL writer
 
-from clatchgen.liberty import write_text_atomic
+from .files import write_text_atomic
 
 PIN_LETTERS = ("I", "O", "B")
 

@@ -1,6 +1,7 @@
 # Verilog model writer
 
-from clatchgen.liberty import check_cell, logic_inputs, parse_function, write_text_atomic
+from .files import write_text_atomic
+from .liberty import check_cell, logic_inputs, parse_function
 
 
 def write_verilog(cell, path):

@@ -243,6 +243,18 @@ def test_map_wins_over_properties(tmp_path):
     assert "Via1.pin" not in layers
 
 
+@pytest.mark.parametrize("entry, message", [
+    ("<properties><name>Metal2.drawing</name></properties>", "Metal2.drawing: named layer has no source"),
+    ("<properties><name>Metal2.drawing</name><source>10-0</source></properties>", "is not layer/datatype"),
+])
+def test_garbled_properties_entry_stops(tmp_path, entry, message):
+    root, kinds = make_kit(tmp_path, {"grid": 0.005})
+    path = root / KIT / PROPERTIES_FILE
+    path.write_text(SMALL_PROPERTIES.replace("</layer-properties>", f" {entry}\n</layer-properties>"))
+    with pytest.raises(KitError, match=message):
+        build_table(root, KIT, kinds)
+
+
 # kinds file
 
 def test_kinds_file_errors(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from clatchgen import liberty
+from clatchgen import files
 from clatchgen.cdl import port_directions, write_cdl
 from clatchgen.liberty import write_liberty
 from clatchgen.netlist import parse_text
@@ -198,7 +198,7 @@ def test_failed_write_leaves_old_file(tmp_path, monkeypatch):
     # fail at the rename, after the temporary file is written
     def refuse(source, target):
         raise OSError("disk full")
-    monkeypatch.setattr(liberty.os, "replace", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     with pytest.raises(OSError, match="disk full"):
         write_liberty([buffer()], TT, path)
     assert path.read_text() == "old\n"

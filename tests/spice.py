@@ -1,5 +1,6 @@
 # ngspice runs for the tests
 
+import math
 import os
 import re
 import shutil
@@ -8,7 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
+
+
+class UnparsedFigure(AssertionError):
+    pass
 
 
 def run_ngspice(work, deck_name="bench.sp", timeout=300):
@@ -19,13 +24,20 @@ def run_ngspice(work, deck_name="bench.sp", timeout=300):
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", Path(work) / ".spiceinit")
     result = subprocess.run([ngspice, "-b", deck_name], cwd=work, capture_output=True, text=True, timeout=timeout,
                             env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1"))
+    return result, figures_of(result.stdout)
+
+
+def figures_of(text):
+    """Every 'name = number' line; any such line whose value does not read as a number fails."""
     figures = {}
-    for name, value in FIGURE.findall(result.stdout):
+    for name, value in FIGURE.findall(text):
         try:
             figures[name] = float(value)
         except ValueError:
-            pass
-    return result, figures
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise UnparsedFigure(f"ngspice printed '{name} = {value}', whose value is not a number")
+    return figures
 
 
 def headroom_deck(work, cells, parameters=None):

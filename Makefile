@@ -5,7 +5,7 @@ CLATCHGEN = PYTHONPATH=$(CURDIR) $(PYTHON) -m clatchgen.cli
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: library setup rules layout views test pytest signoff pending commit-views clean
+.PHONY: library setup rules layout views cases test pytest signoff pending commit-views clean
 
 library: setup rules layout views
 
@@ -26,12 +26,19 @@ layout:
 views:
 	$(CLATCHGEN) views
 
+# own netlists at the generator's limits, drawn and checked for DRC and LVS
+cases:
+	rm -rf build/cases
+	$(CLATCHGEN) layout --build build/cases tests/cases/layout/*.spice
+	signoff run signoff/cases.toml --only drc,lvs
+
 # The stages and their budgets follow the CI table of the architecture;
 # stages whose parts are not built yet print so and take no time.
 test: setup
 	scripts/stage "install and unit tests" 4 $(MAKE) pytest
 	scripts/stage "rule table and probes" 4 $(MAKE) rules
 	scripts/stage "layout, extraction, views" 3 $(MAKE) layout views
+	scripts/stage "own netlists at the generator's limits" 2 $(MAKE) cases
 	@echo "== stage: characterisation, two corners: not built yet (on signoff/pending)"
 	@echo "== stage: routed block: not built yet (on signoff/pending)"
 	@echo "== stage: sensitivity point and independent bench: not built yet (on signoff/pending)"

@@ -24,55 +24,55 @@ X2B LOW HIGH Y2B Y2B_N VREF VCC2B 0 clatch_buf_2
 op
 
 * collector-emitter voltage of every HBT, each instance in one input state
-let vce_1a_q1 = v(y1a_n) - v(x1a.e)
-let vce_1a_q2 = v(y1a) - v(x1a.e)
-let vce_1a_qd = v(x1a.e) - v(x1a.t)
-let vce_1a_qt = v(x1a.t) - v(x1a.s)
-let vce_1b_q1 = v(y1b_n) - v(x1b.e)
-let vce_1b_q2 = v(y1b) - v(x1b.e)
-let vce_1b_qd = v(x1b.e) - v(x1b.t)
-let vce_1b_qt = v(x1b.t) - v(x1b.s)
-let vce_2a_q1 = v(y2a_n) - v(x2a.e)
-let vce_2a_q2 = v(y2a) - v(x2a.e)
-let vce_2a_qd = v(x2a.e) - v(x2a.t)
-let vce_2a_qt = v(x2a.t) - v(x2a.s)
-let vce_2b_q1 = v(y2b_n) - v(x2b.e)
-let vce_2b_q2 = v(y2b) - v(x2b.e)
-let vce_2b_qd = v(x2b.e) - v(x2b.t)
-let vce_2b_qt = v(x2b.t) - v(x2b.s)
+let vce_x1a_xq1 = v(y1a_n) - v(x1a.e)
+let vce_x1a_xq2 = v(y1a) - v(x1a.e)
+let vce_x1a_xqd = v(x1a.e) - v(x1a.t)
+let vce_x1a_xqt = v(x1a.t) - v(x1a.s)
+let vce_x1b_xq1 = v(y1b_n) - v(x1b.e)
+let vce_x1b_xq2 = v(y1b) - v(x1b.e)
+let vce_x1b_xqd = v(x1b.e) - v(x1b.t)
+let vce_x1b_xqt = v(x1b.t) - v(x1b.s)
+let vce_x2a_xq1 = v(y2a_n) - v(x2a.e)
+let vce_x2a_xq2 = v(y2a) - v(x2a.e)
+let vce_x2a_xqd = v(x2a.e) - v(x2a.t)
+let vce_x2a_xqt = v(x2a.t) - v(x2a.s)
+let vce_x2b_xq1 = v(y2b_n) - v(x2b.e)
+let vce_x2b_xq2 = v(y2b) - v(x2b.e)
+let vce_x2b_xqd = v(x2b.e) - v(x2b.t)
+let vce_x2b_xqt = v(x2b.t) - v(x2b.s)
 let vce = vector(16)
-let vce[0] = vce_1a_q1
-let vce[1] = vce_1a_q2
-let vce[2] = vce_1a_qd
-let vce[3] = vce_1a_qt
-let vce[4] = vce_1b_q1
-let vce[5] = vce_1b_q2
-let vce[6] = vce_1b_qd
-let vce[7] = vce_1b_qt
-let vce[8] = vce_2a_q1
-let vce[9] = vce_2a_q2
-let vce[10] = vce_2a_qd
-let vce[11] = vce_2a_qt
-let vce[12] = vce_2b_q1
-let vce[13] = vce_2b_q2
-let vce[14] = vce_2b_qd
-let vce[15] = vce_2b_qt
-echo "vce_1a_q1 = $&vce_1a_q1"
-echo "vce_1a_q2 = $&vce_1a_q2"
-echo "vce_1a_qd = $&vce_1a_qd"
-echo "vce_1a_qt = $&vce_1a_qt"
-echo "vce_1b_q1 = $&vce_1b_q1"
-echo "vce_1b_q2 = $&vce_1b_q2"
-echo "vce_1b_qd = $&vce_1b_qd"
-echo "vce_1b_qt = $&vce_1b_qt"
-echo "vce_2a_q1 = $&vce_2a_q1"
-echo "vce_2a_q2 = $&vce_2a_q2"
-echo "vce_2a_qd = $&vce_2a_qd"
-echo "vce_2a_qt = $&vce_2a_qt"
-echo "vce_2b_q1 = $&vce_2b_q1"
-echo "vce_2b_q2 = $&vce_2b_q2"
-echo "vce_2b_qd = $&vce_2b_qd"
-echo "vce_2b_qt = $&vce_2b_qt"
+let vce[0] = vce_x1a_xq1
+let vce[1] = vce_x1a_xq2
+let vce[2] = vce_x1a_xqd
+let vce[3] = vce_x1a_xqt
+let vce[4] = vce_x1b_xq1
+let vce[5] = vce_x1b_xq2
+let vce[6] = vce_x1b_xqd
+let vce[7] = vce_x1b_xqt
+let vce[8] = vce_x2a_xq1
+let vce[9] = vce_x2a_xq2
+let vce[10] = vce_x2a_xqd
+let vce[11] = vce_x2a_xqt
+let vce[12] = vce_x2b_xq1
+let vce[13] = vce_x2b_xq2
+let vce[14] = vce_x2b_xqd
+let vce[15] = vce_x2b_xqt
+echo "vce_x1a_xq1 = $&vce_x1a_xq1"
+echo "vce_x1a_xq2 = $&vce_x1a_xq2"
+echo "vce_x1a_xqd = $&vce_x1a_xqd"
+echo "vce_x1a_xqt = $&vce_x1a_xqt"
+echo "vce_x1b_xq1 = $&vce_x1b_xq1"
+echo "vce_x1b_xq2 = $&vce_x1b_xq2"
+echo "vce_x1b_xqd = $&vce_x1b_xqd"
+echo "vce_x1b_xqt = $&vce_x1b_xqt"
+echo "vce_x2a_xq1 = $&vce_x2a_xq1"
+echo "vce_x2a_xq2 = $&vce_x2a_xq2"
+echo "vce_x2a_xqd = $&vce_x2a_xqd"
+echo "vce_x2a_xqt = $&vce_x2a_xqt"
+echo "vce_x2b_xq1 = $&vce_x2b_xq1"
+echo "vce_x2b_xq2 = $&vce_x2b_xq2"
+echo "vce_x2b_xqd = $&vce_x2b_xqd"
+echo "vce_x2b_xqt = $&vce_x2b_xqt"
 let vce_max = vecmax(vce)
 let vce_min = vecmin(vce)
 

@@ -1,12 +1,13 @@
 # CML cell layout
 
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import gdstk
 
 from . import devices
-from .devices import box, nm
+from .devices import DeviceError, box, nm
 from .place import find_roles, order_pair
 
 
@@ -54,7 +55,23 @@ def snap_up(value, step):
 
 
 def build(subckt, rules, template):
-    """Lay out a CML stage: loads, pair, stack diode, tail and tail resistor."""
+    """Lay out a CML stage: loads, pair, stack diode, tail and tail resistor.
+
+    Every refusal names the netlist file and line, the device and, where
+    there is one, the remedy.
+    """
+    def refuse(device, problem, remedy=""):
+        place = (f"{subckt.path}:{device.line}: {device.name}" if device
+                 else f"{subckt.path}:{subckt.line}: {subckt.name}")
+        raise LayoutError(f"{place}: {problem}" + (f"; {remedy}" if remedy else ""))
+
+    @contextmanager
+    def blame(device, remedy="", context=""):
+        try:
+            yield
+        except DeviceError as error:
+            refuse(device, f"{context}{error}", remedy)
+
     roles = find_roles(subckt)
     pair, loads = order_pair(roles, subckt.ports)
     diode, tail = roles.diodes[0], roles.tails[0]
@@ -68,8 +85,10 @@ def build(subckt, rules, template):
     site = template["site"]
     height = nm(site["height"])
     site_width = nm(site["width"])
-    rail_width = nm(template["rails"]["VEE"]["width"])
-    half_rail = rail_width // 2
+    rails = template["rails"]
+    half_rail = nm(rails["VEE"]["width"]) // 2
+    vcc_half = nm(rails["VCC"]["width"]) // 2
+    pin_layer = template["pins"]["layer"]
     m1_space = nm(rules.value("M1_e"))
     mn_space = nm(rules.value("Mn_e"))
     v1_end = nm(rules.value("V1_c1"))
@@ -88,7 +107,8 @@ def build(subckt, rules, template):
     for device in (diode, *pair, tail):
         nx = device.params["Nx"]
         if nx not in device_cells:
-            device_cells[nx] = devices.npn13g2(rules, nx)
+            with blame(device):
+                device_cells[nx] = devices.npn13g2(rules, nx)
             library.add(device_cells[nx])
 
     # place the HBT row: diode, pair, tail, with shared substrate ties
@@ -136,20 +156,37 @@ def build(subckt, rules, template):
     # resistor sizes from the schematic
     def resistor_cell(device, current_ma):
         width, length = devices.resistor_width_length(device.kind, device.params)
-        cell, heads = devices.resistor(rules, device.kind, width, length, f"{subckt.name}_{device.name}",
-                                       needed=sizing.cuts(current_ma, "Cont"))
+        carried = (f"it carries {current_ma:g} mA ({current_ma * sizing.factor:g} mA with the corner spread and the "
+                   "125 C derating); ")
+        with blame(device, context=carried):
+            cell, heads = devices.resistor(rules, device.kind, width, length, f"{subckt.name}_{device.name}",
+                                           needed=sizing.cuts(current_ma, "Cont"))
         library.add(cell)
         return cell, heads, width, length
 
     load_cells = [resistor_cell(load, tail_ma) for load in loads]
+
+    # Each load stands over its own collector, so the pair's collector pitch
+    # bounds how wide the two loads can be.
+    centres = [sum(terminals[index]["C"][0::2]) // 2 + xs[index] for index in (1, 2)]
+    clearance = max(devices.resistor_clearance(rules, load.kind) for load in loads)
+    gap = centres[1] - centres[0] - (load_cells[0][2] + load_cells[1][2]) // 2
+    if gap < clearance:
+        widest = centres[1] - centres[0] - clearance
+        refuse(loads[1], f"the loads stand over the pair's collectors {(centres[1] - centres[0]) / 1000:g} um apart, "
+               f"so loads of w={load_cells[0][2] / 1000:g}u and w={load_cells[1][2] / 1000:g}u leave "
+               f"{gap / 1000:g} um between them where the kit's rules need {clearance / 1000:g} um",
+               f"keep both loads at most {widest / 1000:g} um wide, or give the pair a larger Nx to spread its "
+               "collectors")
     degeneration_cell = resistor_cell(degeneration, tail_ma)
 
-    # cell outline: left margin, HBT ring, tail resistor, right margin
+    # cell outline: left margin, HBT ring or loads, tail resistor, right margin
     resistor_gap = snap_up(nm(rules.value("npnG2_c")) + nm(rules.value("EXTB_c"))
                            + max(nm(rules.value("Rppd_b")), nm(rules.value("Sal_c"))), grid)
     re_x = ring_right + resistor_gap
-    right_edge = re_x + degeneration_cell[2] + margin
-    origin_shift = snap_up(margin - ring_left, grid)
+    load_spans = [(centre - cell[2] // 2, centre - cell[2] // 2 + cell[2]) for centre, cell in zip(centres, load_cells)]
+    right_edge = max(re_x + degeneration_cell[2], load_spans[1][1]) + margin
+    origin_shift = snap_up(margin - min(ring_left, load_spans[0][0]), grid)
     width = snap_up(right_edge + origin_shift, site_width)
     shift = origin_shift + (width - (right_edge + origin_shift)) // 2 // grid * grid
     xs = [x + shift for x in xs]
@@ -168,8 +205,36 @@ def build(subckt, rules, template):
     collector_low = y_device + terminals[0]["C"][1]
     top_zone = max(trans_top + TOP_ZONE, collector_low + m1_wide)
     ring_top = top_zone + m1_space
-    if ring_top + ring > height - half_rail:
-        raise LayoutError(f"{subckt.name}: the HBT row does not fit under the VCC rail")
+    if ring_top + ring > height - vcc_half:
+        problem = (f"the HBT row and its guard reach {(ring_top + ring) / 1000:g} um, above the VCC rail's lower "
+                   f"edge at {(height - vcc_half) / 1000:g} um")
+        remedy = "raise site.height or lower rails.VREF.center in the template"
+        if collector_low + m1_wide > trans_top + TOP_ZONE:
+            problem += f", where the Metal1 above each collector is {m1_wide / 1000:g} um tall for the {tail_ma:g} mA tail"
+            remedy += f", or lower the Nx of the tail {tail.name}"
+        refuse(None, problem, remedy)
+
+    # The loads hang from the VCC rail and the tail resistor from the tail
+    # emitter, so each resistor's length must fit above the guard ring or
+    # above the substrate tie row.
+    load_floor = ring_top + ring + max(resistor_gap, LOAD_LANDING + m1_space)
+    for load, (load_cell, heads, load_width, load_length) in zip(loads, load_cells):
+        head_bottom, head_top = heads
+        bottom = height - vcc_half - head_top[3] + (head_top[3] - head_top[1]) // 2 + head_bottom[1]
+        if bottom < load_floor:
+            refuse(load, f"l={load_length / 1000:g}u hangs from the VCC rail down to {bottom / 1000:g} um, past the "
+                   f"{load_floor / 1000:g} um that the HBT row's guard ring leaves",
+                   f"make l at most {(load_length - (load_floor - bottom)) / 1000:g}u (narrower to keep the "
+                   "resistance), or raise site.height in the template")
+    tail_emitter = (y_device + terminals[3]["E"][1], y_device + terminals[3]["E"][3])
+    re_bottom_head, re_top_head = degeneration_cell[1]
+    re_floor = half_rail - nm(rules.value("npnG2_c")) + resistor_gap
+    re_low = tail_emitter[0] - re_top_head[1] - (re_top_head[3] - re_top_head[1]) + re_bottom_head[1]
+    if re_low < re_floor:
+        refuse(degeneration, f"l={degeneration_cell[3] / 1000:g}u hangs from the tail emitter down to "
+               f"{re_low / 1000:g} um, past the {re_floor / 1000:g} um that the substrate tie under VEE leaves",
+               f"make l at most {(degeneration_cell[3] - (re_floor - re_low)) / 1000:g}u (narrower to keep the "
+               "resistance), or raise rails.VREF.center in the template")
 
     # place devices
     for device, x in zip(row, xs):
@@ -181,18 +246,20 @@ def build(subckt, rules, template):
 
     # rails and the substrate tie under VEE
     box(top, layer("Metal1.drawing"), 0, -half_rail, width, half_rail)
-    box(top, layer("Metal1.drawing"), 0, height - half_rail, width, height + half_rail)
+    box(top, layer("Metal1.drawing"), 0, height - vcc_half, width, height + vcc_half)
     box(top, layer("Metal3.drawing"), 0, vref_low, width, vref_high)
-    pin("VEE", "Metal1", (0, -half_rail, width, half_rail))
-    pin("VCC", "Metal1", (0, height - half_rail, width, height + half_rail))
-    pin("VREF", "Metal3", (0, vref_low, width, vref_high))
+    pin("VEE", rails["VEE"]["layer"], (0, -half_rail, width, half_rail))
+    pin("VCC", rails["VCC"]["layer"], (0, height - vcc_half, width, height + vcc_half))
+    pin("VREF", rails["VREF"]["layer"], (0, vref_low, width, vref_high))
     tie_enclosure = nm(rules.value("npnG2_c"))
     tie_inset = max(tie_enclosure, snap_up(nm(rules.value("Act_b")) // 2, grid))
     activ_tie = (tie_inset, tie_enclosure, width - tie_inset, half_rail - tie_enclosure)
     box(top, layer("Activ.drawing"), *activ_tie)
     box(top, layer("pSD.drawing"), 0, 0, width, half_rail)
-    devices.cut_array(top, rules, "Cont", activ_tie[0] + 2 * m1_space, activ_tie[1], activ_tie[2] - 2 * m1_space,
-                      activ_tie[3], nm(rules.value("Cnt_c")), where=f"{subckt.name} VEE tie")
+    with blame(None, "the template leaves too little room; widen rails.VEE.width"):
+        devices.cut_array(top, rules, "Cont", activ_tie[0] + 2 * m1_space, activ_tie[1],
+                          activ_tie[2] - 2 * m1_space, activ_tie[3], nm(rules.value("Cnt_c")),
+                          where="the substrate tie under VEE")
 
     # guard ring: left, right and top sides, joined to the tie under VEE
     # The ring touches the devices' own substrate ties, so it takes their
@@ -208,17 +275,22 @@ def build(subckt, rules, template):
         ring_right + tie_enclosure, ring_top + ring)
     clearance = nm(rules.value("npnG2_e"))
     enclosure = nm(rules.value("Cnt_c"))
-    devices.cut_array(top, rules, "Cont", ring_left, half_rail + m1_space, ring_left + ring,
-                      ring_top - clearance, enclosure, where=f"{subckt.name} guard")
-    devices.cut_array(top, rules, "Cont", ring_right - ring, half_rail + m1_space, ring_right,
-                      ring_top - clearance, enclosure, where=f"{subckt.name} guard")
-    devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
-                      ring_top + ring, enclosure, where=f"{subckt.name} guard")
+    with blame(None, "the template leaves too little room; widen guard.ring_width"):
+        devices.cut_array(top, rules, "Cont", ring_left, half_rail + m1_space, ring_left + ring,
+                          ring_top - clearance, enclosure, where="the guard ring")
+        devices.cut_array(top, rules, "Cont", ring_right - ring, half_rail + m1_space, ring_right,
+                          ring_top - clearance, enclosure, where="the guard ring")
+        devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
+                          ring_top + ring, enclosure, where="the guard ring")
 
-    def via_stack(x1, y1, x2, y2, cuts, needed, where):
-        for cut in cuts:
-            devices.cut_array(top, rules, cut, x1, y1, x2, y2, vn_end if cut == "Via2" else v1_end,
-                              needed=needed, where=where)
+    tail_remedy = (f"the array carries the tail current of {tail_ma:g} mA, sized as {tail_ma * sizing.factor:g} mA for "
+                   f"the corners and 125 C, and the wiring of this stage has no room for more; lower the tail's Nx")
+
+    def via_stack(x1, y1, x2, y2, cuts, needed, where, device=tail, remedy=tail_remedy):
+        with blame(device, remedy):
+            for cut in cuts:
+                devices.cut_array(top, rules, cut, x1, y1, x2, y2, vn_end if cut == "Via2" else v1_end,
+                                  needed=needed, where=where)
 
     # pair emitters to the diode: M2 strap, a via array between the two
     # devices' emitter metal, M1 to the diode's collector and base bars
@@ -228,7 +300,7 @@ def build(subckt, rules, template):
     junction = (diode_emitter[2] + mn_space, min(base_1[0], collector_stub(at(1, "C"))[0]) - m1_space)
     box(top, layer("Metal2.drawing"), junction[0], emitter_1[1], emitter_2[2], emitter_1[3])
     via_stack(junction[0], emitter_1[1], junction[1], emitter_1[3], ["Via1"], via_needed,
-              f"{subckt.name} pair emitters")
+              "the strap from the pair emitters to the stack diode")
     diode_collector, diode_base = at(0, "C"), at(0, "B")
     junction_top = diode_collector[1] + max(m1_wide, diode_collector[3] - diode_collector[1])
     box(top, layer("Metal1.drawing"), junction[0], diode_base[1], junction[1], junction_top)
@@ -241,15 +313,13 @@ def build(subckt, rules, template):
         track = (trans_top, trans_top + m3_wide)
     box(top, layer("Metal2.drawing"), diode_emitter[0], diode_emitter[1], diode_emitter[2], top_zone)
     via_stack(diode_emitter[0], trans_top, diode_emitter[2], top_zone, ["Via2"], via_needed,
-              f"{subckt.name} diode emitter")
+              "the stack diode's emitter riser")
     tail_collector = at(3, "C")
     stub_box = (collector_stub(tail_collector)[0], tail_collector[1], collector_stub(tail_collector)[1], top_zone)
     box(top, layer("Metal1.drawing"), *stub_box)
     box(top, layer("Metal2.drawing"), stub_box[0], trans_top, stub_box[2], top_zone)
-    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1"], via_needed,
-              f"{subckt.name} tail collector")
-    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via2"], via_needed,
-              f"{subckt.name} tail collector")
+    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1", "Via2"], via_needed,
+              "the tail collector's riser")
     box(top, layer("Metal3.drawing"), diode_emitter[0], trans_top, stub_box[2], top_zone)
 
     # tail base to the VREF rail
@@ -260,7 +330,7 @@ def build(subckt, rules, template):
     box(top, layer("Metal1.drawing"), base_x - base_width // 2, vref_low, base_x + base_width // 2, tail_base[3])
     box(top, layer("Metal1.drawing"), *pad)
     box(top, layer("Metal2.drawing"), *pad)
-    via_stack(*pad, ["Via1", "Via2"], 2, f"{subckt.name} tail base")
+    via_stack(*pad, ["Via1", "Via2"], 2, "the tail base's landing on VREF", remedy="")
 
     # pin tracks: the true and complement pins of a pair on adjacent Metal2
     # tracks, just left and right of the pair's centre line
@@ -287,8 +357,8 @@ def build(subckt, rules, template):
         stub = (track - pin_width // 2, pin_bottom, track + pin_width // 2, pin_bottom + pin_length)
         box(top, layer("Metal2.drawing"), *stub)
         via_stack(track - pad_half, level - pad_half, track + pad_half, level + pad_half, ["Via1"], 1,
-                  f"{subckt.name} base {net}")
-        pin(net, "Metal2", stub)
+                  f"the landing of base {net} on its pin", device=row[index], remedy="")
+        pin(net, pin_layer, stub)
 
     # pair collectors up to their loads
     for index, (load, (load_cell, heads, load_width, load_length)) in zip((1, 2), zip(loads, load_cells)):
@@ -300,30 +370,32 @@ def build(subckt, rules, template):
         riser_width = max(m2_wide, stub_right - stub_left)
         load_x = centre - load_width // 2
         head_bottom, head_top = heads
-        load_y = height - half_rail - head_top[3] + (head_top[3] - head_top[1]) // 2
+        load_y = height - vcc_half - head_top[3] + (head_top[3] - head_top[1]) // 2
         top.add(gdstk.Reference(load_cell, (load_x / 1000, load_y / 1000)))
         head = (load_x + head_bottom[0], load_y + head_bottom[1], load_x + head_bottom[2], load_y + head_bottom[3])
         landing = (head[0], head[1] - LOAD_LANDING, head[2], head[3])
         box(top, layer("Metal1.drawing"), *landing)
-        riser = (centre - riser_width // 2, trans_top, centre + riser_width // 2, landing[3])
+        # the riser reaches the load's landing and the output pin's jog, whichever is higher
+        level = ring_top + ring + PIN_CLEARANCE + pin_length // 2
+        riser = (centre - riser_width // 2, trans_top, centre + riser_width // 2,
+                 max(landing[3], level + pin_width // 2))
         box(top, layer("Metal2.drawing"), *riser)
         via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1"], via_needed,
-                  f"{subckt.name} collector {row[index].name}")
+                  "the collector's riser", device=row[index])
         via_stack(max(landing[0], riser[0]), landing[1], min(landing[2], riser[2]), landing[3], ["Via1"],
-                  via_needed, f"{subckt.name} load {load.name}")
+                  via_needed, "the landing under its head", device=load)
 
         # output pin on its track above the guard ring, joined to the riser
         net = row[index].nets["c"]
-        level = ring_top + ring + PIN_CLEARANCE + pin_length // 2
         stub = (tracks[index] - pin_width // 2, level - pin_length // 2, tracks[index] + pin_width // 2,
                 level + pin_length // 2)
         jog = (min(riser[2], stub[0]), level - pin_width // 2, max(riser[0], stub[2]), level + pin_width // 2)
         box(top, layer("Metal2.drawing"), *stub)
         box(top, layer("Metal2.drawing"), *jog)
-        pin(net, "Metal2", stub)
-        pin(net, "Metal2", jog)
+        pin(net, pin_layer, stub)
+        pin(net, pin_layer, jog)
         upper = (load_x + head_top[0], load_y + head_top[1], load_x + head_top[2], load_y + head_top[3])
-        box(top, layer("Metal1.drawing"), upper[0], upper[1], upper[2], height - half_rail)
+        box(top, layer("Metal1.drawing"), upper[0], upper[1], upper[2], height - vcc_half)
 
     # tail emitter across the ring to the tail resistor, which ends on VEE
     tail_emitter = at(3, "E")
@@ -335,9 +407,16 @@ def build(subckt, rules, template):
     box(top, layer("Metal1.drawing"), *landing)
     box(top, layer("Metal2.drawing"), tail_emitter[0], tail_emitter[1], landing[2], tail_emitter[3])
     via_stack(landing[0], max(landing[1], tail_emitter[1]), landing[2], tail_emitter[3], ["Via1"], via_needed,
-              f"{subckt.name} tail resistor")
+              "the tail resistor's landing", device=degeneration)
     lower = (re_x + re_bottom[0], re_y + re_bottom[1], re_x + re_bottom[2], re_y + re_bottom[3])
     box(top, layer("Metal1.drawing"), lower[0], 0, lower[2], lower[3])
+
+    # every port needs a pin
+    for port in subckt.ports:
+        if port not in pins:
+            refuse(None, f"port {port} gets no pin",
+                   "the generator pins the pair's bases and collectors and the rails VCC, VEE and VREF, so drop the "
+                   "port or join it to one of those nets")
 
     # outline and labels
     box(top, layer("prBoundary.boundary"), 0, 0, width, height)

@@ -8,26 +8,50 @@ from pathlib import Path
 
 from . import cdl, cell, lef, liberty, library, netlist, rules, template, verilog
 from .devices import DeviceError
-from .liberty import write_text_atomic
+from .files import write_text_atomic
 from .place import PlaceError
 
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "vdd": 3.0, "temp": 27.0},
-    "slow": {"name": "slow", "process": "ss", "vdd": 2.85, "temp": 125.0},
-}
+ERRORS = (rules.RuleError, netlist.NetlistError, template.TemplateError, PlaceError, DeviceError, cell.LayoutError,
+          library.CellError, ValueError)
 RULE_TABLE = "rules/sg13g2_rules.json"
+BUILT_RULE_TABLE = "build/rules/sg13g2_rules.json"
+USER_FOLDER = "user"
+
+CELL_HELP = (f"a library cell ({', '.join(library.CELLS)}) or the path of your own netlist file, which holds one "
+             ".subckt named as the file; with none given, every library cell")
+EPILOG = """\
+To lay out your own netlist, give its path:
+
+    clatchgen layout my_cells/my_buf.spice
+
+The file holds one .subckt named as the file (my_buf) of npn13G2, rsil and
+rppd instances. A cell that is not in the library is written to build/user/,
+so the library's own files in build/ are never replaced. Its views need a pin
+statement beside the netlist (my_cells/my_buf.pins.yaml, in the form of
+cells/clatch_buf_1.pins.yaml) and then come from
+
+    clatchgen views my_cells/my_buf.spice
+"""
 
 
 def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
-def cell_names(requested):
-    names = requested or sorted(library.CELLS)
-    unknown = [name for name in names if name not in library.CELLS]
-    if unknown:
-        raise SystemExit(f"clatchgen: not in the cell library: {', '.join(unknown)}")
-    return names
+def sources(requested):
+    """The cells to work on, each named once."""
+    found = [library.source(argument) for argument in requested] if requested \
+        else [library.source(name) for name in library.CELLS]
+    names = [cell_source.name for cell_source in found]
+    for name in names:
+        if names.count(name) > 1:
+            raise library.CellError(f"{name}: named twice")
+    return found
+
+
+def home(build, cell_source):
+    """A library cell's files live in BUILD, any other cell's in BUILD/user."""
+    return Path(build) if cell_source.in_library else Path(build) / USER_FOLDER
 
 
 def command_rules(arguments):
@@ -40,96 +64,136 @@ def command_rules(arguments):
 
 
 def command_layout(arguments):
+    # check every input before anything is written
     table = rules.RuleTable.load(arguments.rules)
     shape = template.load(arguments.template)
-    out = Path(arguments.build)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "lef").mkdir(parents=True, exist_ok=True)
-    write_text_atomic(out / "lef" / f"{shape['site']['name']}.lef", lef.site_lef(shape))
-    for name in cell_names(arguments.cells):
+    cells = sources(arguments.cells)
+    subckts = [library.read_schematic(cell_source) for cell_source in cells]
+
+    for folder in sorted({home(arguments.build, cell_source) for cell_source in cells}):
+        write_text_atomic(folder / "lef" / f"{shape['site']['name']}.lef", lef.site_lef(shape))
+
+    built = []
+    for index, (cell_source, subckt) in enumerate(zip(cells, subckts)):
         start = time.process_time()
-        subckt = netlist.parse(Path("cells") / f"{name}.spice")
-        drawn = cell.build(subckt, table, shape)
-        text = lef.write_lef(drawn, table, shape["site"]["name"], library.lef_directions(name, subckt))
+        try:
+            drawn = cell.build(subckt, table, shape)
+            text = lef.write_lef(drawn, table, shape["site"]["name"], library.lef_directions(subckt))
+        except ERRORS as error:
+            rest = [other.name for other in cells[index + 1:]]
+            raise cell.LayoutError(
+                f"{error}\n  {subckt.name} is not built; built: {', '.join(built) or 'none'}; "
+                f"not tried: {', '.join(rest) or 'none'}") from None
 
         # write GDS and LEF through temporary names so a failure leaves neither half-written
-        gds = out / "gds" / f"{name}.gds"
+        folder = home(arguments.build, cell_source)
+        gds = folder / "gds" / f"{subckt.name}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
         partial = gds.with_suffix(".gds.partial")
         drawn.library.write_gds(str(partial))
         os.replace(partial, gds)
-        write_text_atomic(out / "lef" / f"{name}.lef", text)
-        print(f"clatchgen layout: {name} {drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um "
-              f"in {time.process_time() - start:.3f} s of CPU")
+        write_text_atomic(folder / "lef" / f"{subckt.name}.lef", text)
+        built.append(subckt.name)
+        print(f"clatchgen layout: {subckt.name} {drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um "
+              f"in {time.process_time() - start:.3f} s of CPU -> {gds}")
 
 
 def command_views(arguments):
+    # check every input before anything is written
     shape = template.load(arguments.template)
-    out = Path(arguments.build)
-    names = cell_names(arguments.cells)
+    cells = sources(arguments.cells)
+    whole = not arguments.cells
     site = shape["site"]
     views = []
     subckts = []
-    for name in names:
-        subckt = netlist.parse(Path("cells") / f"{name}.spice")
-        lef_path = out / "lef" / f"{name}.lef"
-        width = read_lef_width(lef_path, name)
-        views.append(library.view_cell(name, subckt, width * site["height"]))
+    for cell_source in cells:
+        subckt = library.read_schematic(cell_source)
+        pins = library.read_pins(cell_source, subckt)
+        width = read_lef_width(home(arguments.build, cell_source) / "lef" / f"{subckt.name}.lef", subckt.name)
+        views.append(library.view_cell(subckt, pins, width * site["height"]))
         subckts.append(subckt)
-    for corner in CORNERS.values():
-        path = out / "lib" / corner["name"] / f"clatchgen_{corner['name']}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        liberty.write_liberty(views, corner, path, header=[
+
+    # The library's views come only from a run over the whole library, so a
+    # run over some cells can never drop the others from them.
+    out = Path(arguments.build) if whole else Path(arguments.build) / USER_FOLDER
+    name = "clatchgen" if whole else "clatchgen_user"
+    supply = shape["supply"]
+    corners = [
+        {"name": "tt", "process": "tt", "vdd": supply["nominal"], "temp": 27.0},
+        {"name": "slow", "process": "ss", "vdd": supply["low"], "temp": 125.0},
+    ]
+    for corner in corners:
+        path = out / "lib" / corner["name"] / f"{name}_{corner['name']}.lib"
+        liberty.write_liberty(views, corner, path, library=name, header=[
             f"corner {corner['name']}: process {corner['process']}, {corner['vdd']} V, {corner['temp']} C",
             "no timing tables yet"])
         print(f"clatchgen views: {path}")
-    (out / "verilog").mkdir(parents=True, exist_ok=True)
     for view in views:
         verilog.write_verilog(view, out / "verilog" / f"{view['name']}.v")
-    (out / "cdl").mkdir(parents=True, exist_ok=True)
-    cdl.write_cdl(subckts, out / "cdl" / "clatch.cdl",
-                  {view["name"]: cdl.port_directions(view) for view in views})
-    print(f"clatchgen views: {len(views)} cells -> verilog, cdl")
+    cdl_path = out / "cdl" / ("clatch.cdl" if whole else "user.cdl")
+    cdl.write_cdl(subckts, cdl_path, {view["name"]: cdl.port_directions(view) for view in views})
+    print(f"clatchgen views: {len(views)} cells -> {out / 'verilog'}, {cdl_path}")
 
 
 def read_lef_width(path, name):
     try:
         text = Path(path).read_text()
     except OSError:
-        raise SystemExit(f"clatchgen views: {path} is missing; run clatchgen layout first") from None
-    for line in text.splitlines():
+        raise library.CellError(f"{path} is missing; run clatchgen layout on {name} first") from None
+    for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4:
+        if words[:1] != ["SIZE"]:
+            continue
+        try:
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise ValueError
             return float(words[1])
-    raise SystemExit(f"clatchgen views: {path} has no SIZE line for {name}")
+        except ValueError:
+            raise library.CellError(f"{path}:{number}: SIZE line not understood: {line.strip()}") from None
+    raise library.CellError(f"{path}: has no SIZE line for {name}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clatchgen")
+def make_parser():
+    parser = argparse.ArgumentParser(prog="clatchgen", description="Lay out SiGe HBT current-mode cells for IHP "
+                                     "SG13G2 from their netlists.", epilog=EPILOG,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     commands = parser.add_subparsers(dest="command", required=True)
 
     rules_parser = commands.add_parser("rules", help="read the kit's rule values into the rule table")
-    rules_parser.add_argument("--kit", default=rules.KIT)
-    rules_parser.add_argument("--output", default=RULE_TABLE)
+    rules_parser.add_argument("--kit", default=rules.KIT, help=f"kit under $PDK_ROOT (default {rules.KIT})")
+    rules_parser.add_argument("--output", default=BUILT_RULE_TABLE,
+                              help=f"where the table is written (default {BUILT_RULE_TABLE}; make commit-views "
+                                   f"copies it to {RULE_TABLE})")
     rules_parser.set_defaults(run=command_rules)
 
-    layout_parser = commands.add_parser("layout", help="draw cells and write GDS and LEF")
-    layout_parser.add_argument("cells", nargs="*")
-    layout_parser.add_argument("--rules", default=RULE_TABLE)
-    layout_parser.add_argument("--template", default="template/cml.yaml")
-    layout_parser.add_argument("--build", default="build")
+    layout_parser = commands.add_parser("layout", help="draw cells and write GDS and LEF", epilog=EPILOG,
+                                        formatter_class=argparse.RawDescriptionHelpFormatter)
+    layout_parser.add_argument("cells", nargs="*", metavar="CELL", help=CELL_HELP)
+    layout_parser.add_argument("--rules", default=RULE_TABLE, help=f"rule table (default {RULE_TABLE})")
+    layout_parser.add_argument("--template", default="template/cml.yaml",
+                               help="cell template (default template/cml.yaml)")
+    layout_parser.add_argument("--build", default="build",
+                               help="output folder, with gds/ and lef/ inside; cells outside the library go to "
+                                    "its user/ folder (default build)")
     layout_parser.set_defaults(run=command_layout)
 
-    views_parser = commands.add_parser("views", help="write Liberty, Verilog and CDL")
-    views_parser.add_argument("cells", nargs="*")
-    views_parser.add_argument("--template", default="template/cml.yaml")
-    views_parser.add_argument("--build", default="build")
+    views_parser = commands.add_parser("views", help="write Liberty, Verilog and CDL", epilog=EPILOG,
+                                       formatter_class=argparse.RawDescriptionHelpFormatter)
+    views_parser.add_argument("cells", nargs="*", metavar="CELL",
+                              help=CELL_HELP + "; the views of named cells go to the user/ folder of --build")
+    views_parser.add_argument("--template", default="template/cml.yaml",
+                              help="cell template, whose supply sets the corners' voltage (default template/cml.yaml)")
+    views_parser.add_argument("--build", default="build",
+                              help="folder that holds the cells' LEF and takes lib/, verilog/ and cdl/ (default build)")
     views_parser.set_defaults(run=command_views)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = make_parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (rules.RuleError, netlist.NetlistError, template.TemplateError, PlaceError, DeviceError,
-            cell.LayoutError, ValueError) as error:
+    except ERRORS as error:
         print(f"clatchgen {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -149,7 +149,7 @@ def cut_array(cell, rules, cut, x1, y1, x2, y2, enclosure=0, needed=1, where="")
         space = nm(rules.value(large_key))
         columns, rows = count(width, space), count(height, space)
     if columns * rows < needed:
-        raise DeviceError(f"{where}: {columns * rows} {cut} cuts fit where {needed} are needed")
+        raise DeviceError(f"{where} has room for {columns * rows} {cut} cuts where {needed} are needed")
     grid = nm(rules.grid)
     span_x = columns * size + (columns - 1) * space
     span_y = rows * size + (rows - 1) * space
@@ -174,7 +174,8 @@ def resistor(rules, kind, width, length, name, needed=1):
     prefix = "Rsil" if kind == "rsil" else "Rppd"
     minimum_width = nm(rules.value(f"{prefix}_a"))
     if width < minimum_width:
-        raise DeviceError(f"{name}: {kind} width {width / 1000} um is under {prefix}.a")
+        raise DeviceError(f"{kind} w={width / 1000:g}u is under the kit's minimum width (rule {prefix}.a); "
+                          f"make w at least {minimum_width / 1000:g}u")
     layer = rules.layer
     cell = gdstk.Cell(name)
     cut = nm(rules.value("Cnt_a"))
@@ -199,15 +200,36 @@ def resistor(rules, kind, width, length, name, needed=1):
     extension = max(implant, nm(rules.value("Sal_c"))) if kind == "rppd" else implant
     box(cell, layer("EXTBlock.drawing"), -extension, -head - implant, width + extension, length + head + implant)
 
-    # draw the contact heads
+    # draw the contact heads, one row of contacts each
+    space = nm(rules.value("Cnt_b"))
+    if (width - 2 * poly_enclosure + space) // (cut + space) < needed:
+        least = needed * (cut + space) - space + 2 * poly_enclosure
+        raise DeviceError(f"{kind} w={width / 1000:g}u has room for one row of "
+                          f"{max(0, (width - 2 * poly_enclosure + space) // (cut + space))} contacts in each head, "
+                          f"and its current needs {needed}; make w at least {least / 1000:g}u and scale l with it "
+                          f"to keep the resistance")
     heads = []
     for y1 in (-head, length + body_to_cut - poly_enclosure):
         y2 = y1 + cut + 2 * poly_enclosure
-        cut_array(cell, rules, "Cont", 0, y1, width, y2, poly_enclosure, needed=needed, where=f"{name} head")
+        cut_array(cell, rules, "Cont", 0, y1, width, y2, poly_enclosure, needed=needed, where="the head")
         metal = (0, y1, width, y2)
         box(cell, layer("Metal1.drawing"), *metal)
         heads.append(metal)
     return cell, heads
+
+
+def resistor_clearance(rules, kind):
+    """Least gap between the bodies of two such resistors side by side: for
+    every layer that resistor() draws past the body, twice its overhang plus
+    the layer's own space."""
+    implant = nm(rules.value("Rppd_b" if kind == "rppd" else "Rsil_e"))
+    salicide = nm(rules.value("Sal_c"))
+    layers = [(0, "Gat_b"), (0, "M1_e")]
+    if kind == "rppd":
+        layers += [(salicide, "Sal_b"), (implant, "pSD_b"), (max(implant, salicide), "EXTB_b")]
+    else:
+        layers += [(implant, "EXTB_b")]
+    return max(2 * overhang + nm(rules.value(space)) for overhang, space in layers)
 
 
 def resistor_width_length(kind, params):

@@ -1,43 +1,142 @@
-# Cell library contents
+# Cell library and pin statements
 
-# Pin roles of each cell. Input capacitances are in pF, from
-# benches/char/capacitance.sp on the schematics at tt: A and A_N as charge
-# over the 0.3 V step, VREF as small-signal capacitance at 1 GHz.
-CELLS = {
-    "clatch_buf_1": {
-        "pins": {
-            "A": {"direction": "input", "capacitance": 0.0074, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.0074, "level": "L0"},
-            "Y": {"direction": "output", "function": "A", "level": "L0"},
-            "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.0036, "bias": True},
-        },
-    },
-    "clatch_buf_2": {
-        "pins": {
-            "A": {"direction": "input", "capacitance": 0.0146, "level": "L0"},
-            "A_N": {"direction": "input", "capacitance": 0.0146, "level": "L0"},
-            "Y": {"direction": "output", "function": "A", "level": "L0"},
-            "Y_N": {"direction": "output", "function": "!A", "level": "L0"},
-            "VREF": {"direction": "input", "capacitance": 0.0072, "bias": True},
-        },
-    },
-}
+from pathlib import Path
+
+import yaml
+
+from . import netlist
+
+CELLS = ("clatch_buf_1", "clatch_buf_2")
+CELL_FOLDER = Path("cells")
 
 SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
-LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT"}
+LEVELS = ("L0", "L1")
+PIN_KEYS = {"direction", "level", "function", "capacitance", "bias"}
+LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
 
-def view_cell(name, subckt, area_um2):
+class CellError(ValueError):
+    pass
+
+
+class Source:
+    """Where a cell's schematic and pin statement lie, and whether it is one of the library's."""
+
+    def __init__(self, schematic, in_library):
+        self.schematic = Path(schematic)
+        self.name = self.schematic.name[: -len(".spice")] if self.schematic.name.endswith(".spice") \
+            else self.schematic.stem
+        self.pins = self.schematic.with_name(f"{self.name}.pins.yaml")
+        self.in_library = in_library
+
+
+def source(argument):
+    """Take a library cell's name or the path of a netlist file."""
+    if argument in CELLS:
+        return Source(CELL_FOLDER / f"{argument}.spice", True)
+    path = Path(argument)
+    if path.suffix != ".spice" and not path.is_file():
+        raise CellError(f"{argument}: not a cell of the library ({', '.join(CELLS)}) and not a netlist file; "
+                        "give the path of your own netlist, such as my_cells/my_buf.spice")
+    library_cell = path.stem in CELLS and path.resolve() == (CELL_FOLDER / path.name).resolve()
+    return Source(path, library_cell)
+
+
+def read_schematic(cell_source):
+    """Read a schematic whose one subcircuit is named as its file."""
+    subckt = netlist.parse(cell_source.schematic)
+    if subckt.name != cell_source.name:
+        raise netlist.NetlistError(
+            cell_source.schematic, subckt.line,
+            f".subckt {subckt.name} in a file named {cell_source.name}; the subcircuit and its file must share "
+            f"one name, because the GDS, LEF, Liberty and Verilog views all take it")
+    return subckt
+
+
+def circuit_directions(subckt):
+    """LEF direction of each port from what it reaches: HBT bases only is an
+    input, a collector or emitter is an output, both or resistors only inout."""
+    directions = {}
+    for port in subckt.ports:
+        if port in SUPPLIES:
+            directions[port] = "inout"
+            continue
+        terminals = {terminal for device, terminal in netlist.devices_on(subckt, port) if device.kind == "npn13G2"}
+        driven = bool(terminals & {"c", "e"})
+        driving = "b" in terminals
+        directions[port] = "output" if driven and not driving else "input" if driving and not driven else "inout"
+    return directions
+
+
+def lef_directions(subckt):
+    return {port: LEF_DIRECTIONS[direction] for port, direction in circuit_directions(subckt).items()}
+
+
+def read_pins(cell_source, subckt):
+    """Read the pin statement beside a schematic: direction, level, function
+    and capacitance of every port but the supplies."""
+    path = cell_source.pins
+    example = CELL_FOLDER / f"{CELLS[0]}.pins.yaml"
+    if not path.is_file():
+        raise CellError(f"{cell_source.schematic}: {subckt.name} has no pin statement; state each port's direction, "
+                        f"level, function and capacitance in {path}, next to its schematic ({example} shows the form)")
+    try:
+        pins = yaml.safe_load(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise CellError(f"{path}: cannot read: {error}") from None
+    except yaml.YAMLError as error:
+        raise CellError(f"{path}: not YAML: {error}") from None
+    if not isinstance(pins, dict):
+        raise CellError(f"{path}: not a mapping of pin names")
+
+    # every signal port stated, nothing else
+    stated = {}
+    circuit = circuit_directions(subckt)
+    for port in subckt.ports:
+        if port in SUPPLIES:
+            if port in pins:
+                raise CellError(f"{path}: {port} is a supply, which takes no statement")
+            continue
+        if port not in pins:
+            raise CellError(f"{path}: port {port} of {subckt.name} is not stated")
+        stated[port] = check_pin(path, port, pins[port], circuit[port])
+    for pin in pins:
+        if pin not in subckt.ports:
+            raise CellError(f"{path}: pin {pin} is not a port of {subckt.name} ({' '.join(subckt.ports)})")
+    return stated
+
+
+def check_pin(path, pin, info, circuit_direction):
+    where = f"{path}: pin {pin}"
+    if not isinstance(info, dict):
+        raise CellError(f"{where}: not a mapping of direction, level, function and capacitance")
+    unknown = sorted(set(info) - PIN_KEYS)
+    if unknown:
+        raise CellError(f"{where}: unknown key {', '.join(unknown)} (keys: {', '.join(sorted(PIN_KEYS))})")
+    direction = info.get("direction")
+    if direction not in LEF_DIRECTIONS:
+        raise CellError(f"{where}: direction {direction!r} is not input, output or inout")
+    if direction != circuit_direction:
+        raise CellError(f"{where}: stated {direction}, but the schematic makes it an {circuit_direction} "
+                        "(an input reaches HBT bases only, an output a collector or an emitter)")
+    if "bias" in info and info["bias"] is not True:
+        raise CellError(f"{where}: bias is {info['bias']!r}; write bias: true or leave it out")
+    if not info.get("bias") and info.get("level") not in LEVELS:
+        raise CellError(f"{where}: level {info.get('level')!r} is not one of {', '.join(LEVELS)}")
+    if direction != "output" and "capacitance" not in info:
+        raise CellError(f"{where}: an {direction} needs its capacitance in pF, as benches/char/capacitance.sp "
+                        "measures it")
+    if "capacitance" in info:
+        value = info["capacitance"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+            raise CellError(f"{where}: capacitance {value!r} is not a number of pF")
+    if direction == "output" and not info.get("bias") and not isinstance(info.get("function"), str):
+        raise CellError(f"{where}: an output needs its function, such as \"!A\"")
+    return dict(info)
+
+
+def view_cell(subckt, pins, area_um2):
     """The dict that the Liberty, Verilog and CDL writers take."""
-    if name not in CELLS:
-        raise KeyError(f"{name}: not in the cell library")
-    pins = {pin: {key: value for key, value in info.items() if key != "level"}
-            for pin, info in CELLS[name]["pins"].items()}
-    return {"name": name, "area": round(area_um2, 4), "ports": list(subckt.ports), "pins": pins,
+    view_pins = {pin: {key: value for key, value in info.items() if key != "level"} for pin, info in pins.items()}
+    return {"name": subckt.name, "area": round(area_um2, 4), "ports": list(subckt.ports), "pins": view_pins,
             "supplies": dict(SUPPLIES), "arcs": []}
-
-
-def lef_directions(name, subckt):
-    pins = CELLS[name]["pins"]
-    return {port: (LEF_DIRECTIONS[pins[port]["direction"]] if port in pins else "INOUT") for port in subckt.ports}

@@ -66,6 +66,7 @@ class Subckt:
     ports: list[str]
     devices: list[Device]
     path: str
+    line: int = 0
 
 
 def parse(path) -> Subckt:
@@ -189,7 +190,7 @@ class _Reader:
         if not closed:
             self.fail(subckt_line, f".subckt {name} is not closed by .ends")
 
-        subckt = Subckt(name, ports, devices, self.path)
+        subckt = Subckt(name, ports, devices, self.path, subckt_line)
         for port, line in zip(ports, port_lines):
             if not devices_on(subckt, port):
                 self.fail(line, f"port {port} is not connected to any device")

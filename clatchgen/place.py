@@ -39,8 +39,9 @@ def find_roles(subckt, supply="VCC", ground="VEE", bias="VREF"):
         if len(group) == 2:
             roles.pair.extend(group)
         else:
-            names = ", ".join(device.name for device in group)
-            raise PlaceError(f"{subckt.path}: {names} share no differential pair on emitter net {emitter}")
+            names = " and ".join(device.name for device in group)
+            raise PlaceError(f"{subckt.path}:{group[0].line}: {names}: no differential pair on emitter net "
+                             f"{emitter}, which {len(group)} HBT(s) share where a pair has two")
 
     # classify resistors
     tail_emitters = {device.nets["e"] for device in roles.tails}
@@ -51,18 +52,27 @@ def find_roles(subckt, supply="VCC", ground="VEE", bias="VREF"):
         elif ground in ends and ends & tail_emitters:
             roles.degeneration.append(device)
         else:
-            raise PlaceError(f"{subckt.path}:{device.line}: {device.name} is neither a load nor a tail resistor")
+            raise PlaceError(f"{subckt.path}:{device.line}: {device.name} is neither a load (an end on {supply}) "
+                             f"nor a tail resistor (from a tail emitter to {ground})")
 
     # check that this is the one topology drawn so far
-    if len(roles.pair) != 2 or len(roles.tails) != 1 or len(roles.diodes) != 1 \
-            or len(roles.loads) != 2 or len(roles.degeneration) != 1:
-        raise PlaceError(
-            f"{subckt.path}: {subckt.name} is not a CML stage of one pair, one stack diode, one tail, "
-            f"two loads and one tail resistor")
+    stage = (f"the generator draws one CML stage: one pair, one stack diode, one tail (base on {bias}), "
+             "two loads and one tail resistor")
+    for found, count, role in ((roles.pair, 2, "pair HBT"), (roles.diodes, 1, "stack diode"),
+                               (roles.tails, 1, "tail"), (roles.loads, 2, "load"),
+                               (roles.degeneration, 1, "tail resistor")):
+        if len(found) > count:
+            extra = found[count]
+            raise PlaceError(f"{subckt.path}:{extra.line}: {extra.name} is one {role} too many ({len(found)} found); "
+                             f"{stage}")
+        if len(found) < count:
+            raise PlaceError(f"{subckt.path}:{subckt.line}: {subckt.name} has {len(found)} {role}(s) where "
+                             f"{count} are needed; {stage}")
     diode, tail = roles.diodes[0], roles.tails[0]
     pair_emitter = roles.pair[0].nets["e"]
     if diode.nets["c"] != pair_emitter or diode.nets["e"] != tail.nets["c"]:
-        raise PlaceError(f"{subckt.path}: stack diode {diode.name} is not between the pair's emitters and the tail")
+        raise PlaceError(f"{subckt.path}:{diode.line}: stack diode {diode.name} is not between the pair's emitters "
+                         f"({pair_emitter}) and the tail collector ({tail.nets['c']})")
     for load in roles.loads:
         if not any(load_net in (q.nets["c"] for q in roles.pair) for load_net in (load.nets["p"], load.nets["n"])):
             raise PlaceError(f"{subckt.path}:{load.line}: load {load.name} reaches no pair collector")

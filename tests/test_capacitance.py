@@ -33,7 +33,8 @@ def test_charge_agrees_with_small_signal(figures, size):
 
 @pytest.mark.parametrize("size", [1, 2])
 def test_liberty_capacitance_is_the_measured_one(figures, size):
-    pins = library.CELLS[f"clatch_buf_{size}"]["pins"]
+    cell_source = library.source(str(ROOT / "cells" / f"clatch_buf_{size}.spice"))
+    pins = library.read_pins(cell_source, library.read_schematic(cell_source))
     for pin in ("A", "A_N"):
         assert pins[pin]["capacitance"] == pytest.approx(figures[f"buf_{size}_charge_pf"], rel=0.02)
     assert pins["VREF"]["capacitance"] == pytest.approx(figures[f"buf_{size}_vref_pf"], rel=0.02)

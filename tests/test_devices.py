@@ -1,6 +1,7 @@
 # Device cells against the kit
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -50,9 +51,16 @@ def test_resistor_under_minimum_width(table):
 
 
 def test_resistor_head_too_narrow_for_current(table):
-    with pytest.raises(devices.DeviceError, match="needed"):
+    with pytest.raises(devices.DeviceError, match="needs 4") as caught:
         devices.resistor(table, "rppd", 1000, 2000, "starved", needed=4)
     devices.resistor(table, "rppd", 1000, 2000, "fed", needed=3)
+
+    # the width that the message asks for holds the contacts, one grid less does not
+    print(caught.value)
+    least = devices.nm(float(re.search(r"make w at least ([0-9.]+)u", str(caught.value)).group(1)))
+    devices.resistor(table, "rppd", least, 2000, "widened", needed=4)
+    with pytest.raises(devices.DeviceError, match="needs 4"):
+        devices.resistor(table, "rppd", least - devices.nm(table.grid), 2000, "short", needed=4)
 
 
 def test_unknown_resistor_kind(table):

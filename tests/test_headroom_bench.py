@@ -1,7 +1,10 @@
 # Headroom bench on stand-in cells
 
+import re
+
 import pytest
 
+from clatchgen import library
 from spice import ROOT, headroom_deck, run_ngspice
 
 STUBS = ROOT / "tests/cases/headroom/stub_cells.spice"
@@ -42,3 +45,39 @@ def test_missing_cell_gives_no_figure(tmp_path):
     partial.write_text(text[:text.index(".subckt clatch_buf_2")])
     result, figures = run(tmp_path, LOW, cells=partial)
     assert "vce_max" not in figures
+
+
+def test_bench_covers_every_hbt_and_output():
+    # every library cell stands in the bench, each HBT's VCE is taken
+    # between its own collector and emitter nets, and every L0 output swings
+    bench = (ROOT / "benches/headroom.sp").read_text().lower()
+    lines = [" ".join(line.split()) for line in bench.splitlines()]
+    instances = [line.split() for line in lines if line.startswith("x")]
+    vector = set(re.findall(r"^let vce\[\d+\] = (vce_\w+)$", bench, re.MULTILINE))
+    swings = " ".join(line for line in lines if line.startswith("let swing["))
+    placed = set()
+    for name in library.CELLS:
+        cell_source = library.source(str(ROOT / "cells" / f"{name}.spice"))
+        subckt = library.read_schematic(cell_source)
+        outputs = [pin for pin, info in library.read_pins(cell_source, subckt).items()
+                   if info["direction"] == "output" and info.get("level") == "L0"]
+        for words in instances:
+            if words[-1] != name.lower():
+                continue
+            placed.add(name)
+            instance, top_nets = words[0], dict(zip((port.lower() for port in subckt.ports), words[1:-1]))
+
+            def node(net):
+                return top_nets.get(net.lower(), f"{instance}.{net.lower()}")
+
+            for device in subckt.devices:
+                if device.kind != "npn13G2":
+                    continue
+                figure = f"vce_{instance}_{device.name.lower()}"
+                expected = f"let {figure} = v({node(device.nets['c'])}) - v({node(device.nets['e'])})"
+                print(expected)
+                assert expected in lines, f"{name} {device.name}: no '{expected}' in the bench"
+                assert figure in vector, f"{figure} is not in the vce vector"
+            for output in outputs:
+                assert f"v({node(output)})" in swings, f"{name} {output}: no swing line"
+    assert placed == set(library.CELLS)

@@ -1,37 +1,14 @@
 # Cell layout from schematic, rule table and template
 
 import json
-import os
-import shutil
-import subprocess
-import sys
 import time
 
 import pytest
 
 from clatchgen import cell, netlist, template
 from clatchgen.rules import RuleTable
+from conftest import clatchgen
 from spice import ROOT
-
-
-@pytest.fixture
-def project(tmp_path, table_data):
-    # copy the inputs of one layout run into a scratch project
-    (tmp_path / "cells").mkdir()
-    for name in ("clatch_buf_1", "clatch_buf_2"):
-        shutil.copy(ROOT / "cells" / f"{name}.spice", tmp_path / "cells")
-    (tmp_path / "template").mkdir()
-    shutil.copy(ROOT / "template/cml.yaml", tmp_path / "template")
-    (tmp_path / "rules").mkdir()
-    (tmp_path / "rules/sg13g2_rules.json").write_text(json.dumps(table_data))
-    return tmp_path
-
-
-def clatchgen(project, *arguments):
-    print("clatchgen", *arguments)
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "clatchgen.cli", *arguments], cwd=project, env=environment,
-                          capture_output=True, text=True, timeout=120)
 
 
 def test_layout_writes_gds_and_lef(project):

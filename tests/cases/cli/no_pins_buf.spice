@@ -1,0 +1,10 @@
+* A buffer with no pin statement beside it
+.subckt no_pins_buf A A_N Y Y_N VREF VCC VEE
+XRL1 VCC Y_N VEE rppd w=3.1u l=3.3u
+XRL2 VCC Y VEE rppd w=3.1u l=3.3u
+XQ1 Y_N A E VEE npn13G2 Nx=1
+XQ2 Y A_N E VEE npn13G2 Nx=1
+XQD E E T VEE npn13G2 Nx=1
+XQT T VREF S VEE npn13G2 Nx=1
+XRE S VEE VEE rppd w=3.1u l=3.3u
+.ends no_pins_buf

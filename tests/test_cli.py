@@ -1,0 +1,269 @@
+# Command line as a user meets it
+
+import shutil
+import stat
+
+import pytest
+
+from clatchgen import cli
+from conftest import clatchgen
+from spice import ROOT
+
+CASES = ROOT / "tests/cases/cli"
+
+
+def case(project, name, with_pins=False):
+    # copy one netlist of tests/cases/cli into the scratch project's own folder
+    folder = project / "mine"
+    folder.mkdir(exist_ok=True)
+    shutil.copy(CASES / f"{name}.spice", folder)
+    if with_pins:
+        shutil.copy(CASES / f"{name}.pins.yaml", folder)
+    return f"mine/{name}.spice"
+
+
+def built(project):
+    return sorted(str(path.relative_to(project)) for path in (project / "build").rglob("*") if path.is_file()) \
+        if (project / "build").exists() else []
+
+
+# a user's own netlist
+
+def test_layout_takes_a_netlist_path(project):
+    result = clatchgen(project, "layout", case(project, "my_buf"))
+    assert result.returncode == 0, result.stderr
+    assert built(project) == ["build/user/gds/my_buf.gds", "build/user/lef/clatch_site.lef",
+                              "build/user/lef/my_buf.lef"]
+    lef = (project / "build/user/lef/my_buf.lef").read_text()
+    for pin, direction in (("IN", "INPUT"), ("OUT_N", "OUTPUT"), ("VREF", "INPUT"), ("VCC", "INOUT")):
+        assert f"  PIN {pin}\n    DIRECTION {direction} ;" in lef
+
+
+def test_views_of_a_netlist_with_pins(project):
+    netlist_path = case(project, "my_buf", with_pins=True)
+    assert clatchgen(project, "layout", netlist_path).returncode == 0
+    result = clatchgen(project, "views", netlist_path)
+    assert result.returncode == 0, result.stderr
+    lib = (project / "build/user/lib/tt/clatchgen_user_tt.lib").read_text()
+    assert "library (clatchgen_user_tt)" in lib and "cell (my_buf)" in lib
+    assert (project / "build/user/verilog/my_buf.v").is_file()
+    assert ".SUBCKT my_buf IN IN_N OUT OUT_N VREF VCC VEE" in (project / "build/user/cdl/user.cdl").read_text()
+    assert not (project / "build/lib").exists()
+
+
+def test_views_refuse_a_cell_without_pins_and_say_where(project):
+    netlist_path = case(project, "no_pins_buf")
+    assert clatchgen(project, "layout", netlist_path).returncode == 0
+    result = clatchgen(project, "views", netlist_path)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "mine/no_pins_buf.pins.yaml, next to its schematic" in result.stderr
+    assert "cells/clatch_buf_1.pins.yaml shows the form" in result.stderr
+    assert not (project / "build/user/lib").exists()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("OUT:   {direction: output", "OUT:   {direction: input"),
+     "pin OUT: stated input, but the schematic makes it an output"),
+    (lambda text: text.replace("level: L0, capacitance: 0.01}\nIN_N", "level: L2, capacitance: 0.01}\nIN_N"),
+     "pin IN: level 'L2' is not one of L0, L1"),
+    (lambda text: text.replace("IN_N:  {direction: input, level: L0, capacitance: 0.01}\n", ""),
+     "port IN_N of my_buf is not stated"),
+    (lambda text: text + "CLK: {direction: input, level: L1, capacitance: 0.01}\n", "pin CLK is not a port of my_buf"),
+    (lambda text: text.replace("capacitance: 0.004", "capacitance: lots"), "pin VREF: capacitance 'lots'"),
+    (lambda text: text.replace(', function: "!IN"', ""), "pin OUT_N: an output needs its function"),
+    (lambda text: text + "VCC: {direction: inout}\n", "VCC is a supply"),
+    (lambda text: text.replace("IN:    {", "IN:    {drive: 2, "), "pin IN: unknown key drive"),
+    (lambda text: text + "  - [unbalanced\n", "not YAML"),
+])
+def test_bad_pin_statement_is_refused(project, edit, message):
+    netlist_path = case(project, "my_buf", with_pins=True)
+    pins = project / "mine/my_buf.pins.yaml"
+    pins.write_text(edit(pins.read_text()))
+    assert clatchgen(project, "layout", netlist_path).returncode == 0
+    result = clatchgen(project, "views", netlist_path)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (project / "build/user/lib").exists()
+
+
+def test_unknown_name_gives_the_next_step(project):
+    result = clatchgen(project, "layout", "t_copy")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "t_copy: not a cell of the library" in result.stderr
+    assert "give the path of your own netlist" in result.stderr
+    assert built(project) == []
+
+
+def test_help_says_how_to_lay_out_your_own_netlist(project):
+    for command in ([], ["layout"], ["views"]):
+        result = clatchgen(project, *command, "--help")
+        assert result.returncode == 0
+        assert "clatchgen layout my_cells/my_buf.spice" in result.stdout
+
+
+def test_every_option_has_help():
+    parser = cli.make_parser()
+    commands = next(action for action in parser._actions if action.dest == "command")
+    assert set(commands.choices) == {"rules", "layout", "views"}
+    for name, subparser in commands.choices.items():
+        for action in subparser._actions:
+            print(name, action.dest, action.help)
+            assert action.help, f"clatchgen {name}: {action.dest} has no help"
+
+
+# a subcircuit named apart from its file
+
+def test_subckt_named_apart_from_its_file_is_refused(project):
+    for command in ("layout", "views"):
+        result = clatchgen(project, command, case(project, "t_name_differs"))
+        print(result.stderr)
+        assert result.returncode == 1
+        assert "mine/t_name_differs.spice:2: .subckt other_buf in a file named t_name_differs" in result.stderr
+    assert built(project) == []
+
+
+def test_library_cell_given_as_a_path_stays_in_the_library(project):
+    result = clatchgen(project, "layout", "cells/clatch_buf_1.spice")
+    assert result.returncode == 0, result.stderr
+    assert "build/gds/clatch_buf_1.gds" in built(project)
+    assert not (project / "build/user").exists()
+
+
+# views of some cells
+
+def test_views_of_one_cell_leave_the_library_views(project):
+    assert clatchgen(project, "layout").returncode == 0
+    assert clatchgen(project, "views").returncode == 0
+    library_files = {path: (project / path).read_text() for path in built(project)
+                     if path.startswith(("build/lib/", "build/cdl/", "build/verilog/"))}
+    assert len(library_files) == 5
+
+    result = clatchgen(project, "views", "clatch_buf_1")
+    assert result.returncode == 0, result.stderr
+    assert {path: (project / path).read_text() for path in library_files} == library_files
+    user_lib = (project / "build/user/lib/slow/clatchgen_user_slow.lib").read_text()
+    assert "cell (clatch_buf_1)" in user_lib and "clatch_buf_2" not in user_lib
+
+
+# layout refusals with a place and a remedy
+
+@pytest.mark.parametrize("name, place, remedy", [
+    ("t_nx3_tail", "mine/t_nx3_tail.spice:3: XRL1: it carries 3 mA (8.1 mA with the corner spread",
+     "make w at least 9.14u and scale l with it to keep the resistance"),
+    ("t_loads_too_wide", "mine/t_loads_too_wide.spice:4: XRL2: the loads stand over the pair's collectors 5.8 um apart",
+     "keep both loads at most 4.98 um wide, or give the pair a larger Nx"),
+    ("t_tail_port", "mine/t_tail_port.spice:2: t_tail_port: port T gets no pin",
+     "drop the port or join it to one of those nets"),
+])
+def test_layout_refusal_names_line_device_and_remedy(project, name, place, remedy):
+    result = clatchgen(project, "layout", case(project, name))
+    print(result.stderr)
+    assert result.returncode == 1
+    assert place in result.stderr and remedy in result.stderr
+    assert not (project / f"build/user/gds/{name}.gds").exists()
+
+
+def test_row_above_the_rail_names_the_template(project):
+    path = project / "template/cml.yaml"
+    path.write_text(path.read_text().replace("center: 4.0", "center: 20.0"))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "cells/clatch_buf_1.spice:3: clatch_buf_1: the HBT row and its guard reach" in result.stderr
+    assert "raise site.height or lower rails.VREF.center in the template" in result.stderr
+
+
+def test_a_stop_names_what_was_built_and_not_tried(project):
+    result = clatchgen(project, "layout", "clatch_buf_1", case(project, "t_nx3_tail"), "clatch_buf_2")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "t_nx3_tail is not built; built: clatch_buf_1; not tried: clatch_buf_2" in result.stderr
+    assert (project / "build/gds/clatch_buf_1.gds").is_file()
+    assert not (project / "build/gds/clatch_buf_2.gds").exists()
+
+
+# command line
+
+def test_rules_default_output_is_under_build(project):
+    for name in ("kinds.csv", "document.csv"):
+        shutil.copy(ROOT / "rules" / name, project / "rules")
+    committed = (project / "rules/sg13g2_rules.json").read_text()
+    result = clatchgen(project, "rules")
+    assert result.returncode == 0, result.stderr
+    assert (project / "build/rules/sg13g2_rules.json").is_file()
+    assert (project / "rules/sg13g2_rules.json").read_text() == committed
+
+
+def test_written_files_are_readable(project):
+    for name in ("kinds.csv", "document.csv"):
+        shutil.copy(ROOT / "rules" / name, project / "rules")
+    for command in (["rules"], ["layout"], ["views"]):
+        assert clatchgen(project, *command, umask=0o022).returncode == 0
+    files = built(project)
+    assert len(files) == 11
+    for path in files:
+        mode = stat.S_IMODE((project / path).stat().st_mode)
+        print(f"{mode:o} {path}")
+        assert mode == 0o644, path
+
+
+@pytest.mark.parametrize("bad", ["template", "netlist"])
+def test_nothing_is_written_before_the_inputs_are_checked(project, bad):
+    if bad == "template":
+        path = project / "template/cml.yaml"
+        path.write_text(path.read_text().replace("  length: 1.6\n", ""))
+        arguments = ["layout"]
+    else:
+        arguments = ["layout", "clatch_buf_1", case(project, "t_name_differs")]
+    result = clatchgen(project, *arguments)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert built(project) == []
+
+
+def test_same_cell_twice_is_refused(project):
+    result = clatchgen(project, "layout", "clatch_buf_1", "cells/clatch_buf_1.spice")
+    assert result.returncode == 1
+    assert "clatch_buf_1: named twice" in result.stderr
+    assert built(project) == []
+
+
+def test_garbled_lef_size_is_refused(project):
+    assert clatchgen(project, "layout", "clatch_buf_1").returncode == 0
+    path = project / "build/lef/clatch_buf_1.lef"
+    path.write_text(path.read_text().replace("SIZE 29.76 BY 30.24 ;", "SIZE 29.76um BY 30.24 ;"))
+    result = clatchgen(project, "views", "clatch_buf_1")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "clatch_buf_1.lef:9: SIZE line not understood" in result.stderr
+
+
+# own netlists at the generator's limits
+
+LIMITS = [
+    ("case_rsil_loads", "rsil w=3.1u l=12.93u", "rsil w=3.1u l=12.935u", "XRL1: l=12.935u hangs from the VCC rail"),
+    ("case_tail_nx3", "rppd w=9.3u l=7.36u", "rppd w=9.3u l=7.365u", "XRL1: l=7.365u hangs from the VCC rail"),
+    ("case_tail_nx2", "XRE S VEE VEE rppd w=6.2u l=6.255u", "XRE S VEE VEE rppd w=6.2u l=6.26u",
+     "XRE: l=6.26u hangs from the tail emitter"),
+    ("case_widest_loads", "rppd w=4.98u l=5.3u", "rppd w=4.985u l=5.3u", "XRL2: the loads stand over"),
+]
+
+
+@pytest.mark.parametrize("name, at, past, message", LIMITS)
+def test_own_netlist_at_a_limit_is_drawn_and_one_grid_past_is_refused(project, name, at, past, message):
+    folder = project / "mine"
+    folder.mkdir()
+    text = (ROOT / "tests/cases/layout" / f"{name}.spice").read_text()
+    assert at in text
+    (folder / f"{name}.spice").write_text(text)
+    result = clatchgen(project, "layout", f"mine/{name}.spice")
+    assert result.returncode == 0, result.stderr
+
+    (folder / f"{name}.spice").write_text(text.replace(at, past))
+    result = clatchgen(project, "layout", f"mine/{name}.spice")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert f"mine/{name}.spice:" in result.stderr and message in result.stderr

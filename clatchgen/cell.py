@@ -218,18 +218,20 @@ def build(subckt, rules, template):
     # emitter, so each resistor's length must fit above the guard ring or
     # above the substrate tie row.
     load_floor = ring_top + ring + max(resistor_gap, LOAD_LANDING + m1_space)
+    load_ys = []
     for load, (load_cell, heads, load_width, load_length) in zip(loads, load_cells):
         head_bottom, head_top = heads
-        bottom = height - vcc_half - head_top[3] + (head_top[3] - head_top[1]) // 2 + head_bottom[1]
+        load_ys.append(height - vcc_half - head_top[3] + (head_top[3] - head_top[1]) // 2)
+        bottom = load_ys[-1] + head_bottom[1]
         if bottom < load_floor:
             refuse(load, f"l={load_length / 1000:g}u hangs from the VCC rail down to {bottom / 1000:g} um, past the "
                    f"{load_floor / 1000:g} um that the HBT row's guard ring leaves",
                    f"make l at most {(load_length - (load_floor - bottom)) / 1000:g}u (narrower to keep the "
                    "resistance), or raise site.height in the template")
-    tail_emitter = (y_device + terminals[3]["E"][1], y_device + terminals[3]["E"][3])
-    re_bottom_head, re_top_head = degeneration_cell[1]
+    re_bottom, re_top = degeneration_cell[1]
+    re_y = y_device + terminals[3]["E"][1] - re_top[1] - (re_top[3] - re_top[1])
     re_floor = half_rail - nm(rules.value("npnG2_c")) + resistor_gap
-    re_low = tail_emitter[0] - re_top_head[1] - (re_top_head[3] - re_top_head[1]) + re_bottom_head[1]
+    re_low = re_y + re_bottom[1]
     if re_low < re_floor:
         refuse(degeneration, f"l={degeneration_cell[3] / 1000:g}u hangs from the tail emitter down to "
                f"{re_low / 1000:g} um, past the {re_floor / 1000:g} um that the substrate tie under VEE leaves",
@@ -245,12 +247,10 @@ def build(subckt, rules, template):
         return (xs[index] + x1, y_device + y1, xs[index] + x2, y_device + y2)
 
     # rails and the substrate tie under VEE
-    box(top, layer("Metal1.drawing"), 0, -half_rail, width, half_rail)
-    box(top, layer("Metal1.drawing"), 0, height - vcc_half, width, height + vcc_half)
-    box(top, layer("Metal3.drawing"), 0, vref_low, width, vref_high)
-    pin("VEE", rails["VEE"]["layer"], (0, -half_rail, width, half_rail))
-    pin("VCC", rails["VCC"]["layer"], (0, height - vcc_half, width, height + vcc_half))
-    pin("VREF", rails["VREF"]["layer"], (0, vref_low, width, vref_high))
+    for net, rect in (("VEE", (0, -half_rail, width, half_rail)), ("VCC", (0, height - vcc_half, width, height + vcc_half)),
+                      ("VREF", (0, vref_low, width, vref_high))):
+        box(top, layer(f"{rails[net]['layer']}.drawing"), *rect)
+        pin(net, rails[net]["layer"], rect)
     tie_enclosure = nm(rules.value("npnG2_c"))
     tie_inset = max(tie_enclosure, snap_up(nm(rules.value("Act_b")) // 2, grid))
     activ_tie = (tie_inset, tie_enclosure, width - tie_inset, half_rail - tie_enclosure)
@@ -283,8 +283,8 @@ def build(subckt, rules, template):
         devices.cut_array(top, rules, "Cont", ring_left + ring + clearance, ring_top, ring_right - ring - clearance,
                           ring_top + ring, enclosure, where="the guard ring")
 
-    tail_remedy = (f"the array carries the tail current of {tail_ma:g} mA, sized as {tail_ma * sizing.factor:g} mA for "
-                   f"the corners and 125 C, and the wiring of this stage has no room for more; lower the tail's Nx")
+    tail_remedy = (f"it carries the tail's {tail_ma:g} mA ({tail_ma * sizing.factor:g} mA with the corner spread and "
+                   f"the 125 C derating), and the stage's wiring has no room for more, so lower the Nx of {tail.name}")
 
     def via_stack(x1, y1, x2, y2, cuts, needed, where, device=tail, remedy=tail_remedy):
         with blame(device, remedy):
@@ -370,7 +370,7 @@ def build(subckt, rules, template):
         riser_width = max(m2_wide, stub_right - stub_left)
         load_x = centre - load_width // 2
         head_bottom, head_top = heads
-        load_y = height - vcc_half - head_top[3] + (head_top[3] - head_top[1]) // 2
+        load_y = load_ys[index - 1]
         top.add(gdstk.Reference(load_cell, (load_x / 1000, load_y / 1000)))
         head = (load_x + head_bottom[0], load_y + head_bottom[1], load_x + head_bottom[2], load_y + head_bottom[3])
         landing = (head[0], head[1] - LOAD_LANDING, head[2], head[3])
@@ -399,9 +399,7 @@ def build(subckt, rules, template):
 
     # tail emitter across the ring to the tail resistor, which ends on VEE
     tail_emitter = at(3, "E")
-    re_cell, re_heads, re_width, re_length = degeneration_cell
-    re_bottom, re_top = re_heads
-    re_y = tail_emitter[1] - re_top[1] - (re_top[3] - re_top[1])
+    re_cell = degeneration_cell[0]
     top.add(gdstk.Reference(re_cell, (re_x / 1000, re_y / 1000)))
     landing = (re_x + re_top[0], re_y + re_top[1], re_x + re_top[2], tail_emitter[3])
     box(top, layer("Metal1.drawing"), *landing)

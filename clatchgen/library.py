@@ -24,8 +24,7 @@ class Source:
 
     def __init__(self, schematic, in_library):
         self.schematic = Path(schematic)
-        self.name = self.schematic.name[: -len(".spice")] if self.schematic.name.endswith(".spice") \
-            else self.schematic.stem
+        self.name = self.schematic.stem
         self.pins = self.schematic.with_name(f"{self.name}.pins.yaml")
         self.in_library = in_library
 

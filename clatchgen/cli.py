@@ -7,12 +7,10 @@ import time
 from pathlib import Path
 
 from . import cdl, cell, lef, liberty, library, netlist, rules, template, verilog
-from .devices import DeviceError
 from .files import write_text_atomic
-from .place import PlaceError
 
-ERRORS = (rules.RuleError, netlist.NetlistError, template.TemplateError, PlaceError, DeviceError, cell.LayoutError,
-          library.CellError, ValueError)
+# the template, placement, device, layout and cell errors are all ValueErrors
+ERRORS = (rules.RuleError, netlist.NetlistError, ValueError)
 RULE_TABLE = "rules/sg13g2_rules.json"
 BUILT_RULE_TABLE = "build/rules/sg13g2_rules.json"
 USER_FOLDER = "user"

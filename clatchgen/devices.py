@@ -127,6 +127,15 @@ CUT_RULES = {
 }
 
 
+def cuts_in_line(length, size, space):
+    return max(0, (length + space) // (size + space))
+
+
+def line_length(cuts, size, space):
+    """The least length that holds CUTS in a line, the inverse of cuts_in_line."""
+    return cuts * (size + space) - space
+
+
 def cut_array(cell, rules, cut, x1, y1, x2, y2, enclosure=0, needed=1, where=""):
     """Fill a box with the most cuts that fit inside the enclosure.
 
@@ -140,14 +149,11 @@ def cut_array(cell, rules, cut, x1, y1, x2, y2, enclosure=0, needed=1, where="")
     inner = (x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
     width, height = inner[2] - inner[0], inner[3] - inner[1]
 
-    def count(length, pitch_space):
-        return max(0, (length + pitch_space) // (size + pitch_space))
-
     # take the wider pitch for an array large in both directions
-    columns, rows = count(width, space), count(height, space)
+    columns, rows = cuts_in_line(width, size, space), cuts_in_line(height, size, space)
     if columns > large_count and rows > large_count:
         space = nm(rules.value(large_key))
-        columns, rows = count(width, space), count(height, space)
+        columns, rows = cuts_in_line(width, size, space), cuts_in_line(height, size, space)
     if columns * rows < needed:
         raise DeviceError(f"{where} has room for {columns * rows} {cut} cuts where {needed} are needed")
     grid = nm(rules.grid)
@@ -202,12 +208,12 @@ def resistor(rules, kind, width, length, name, needed=1):
 
     # draw the contact heads, one row of contacts each
     space = nm(rules.value("Cnt_b"))
-    if (width - 2 * poly_enclosure + space) // (cut + space) < needed:
-        least = needed * (cut + space) - space + 2 * poly_enclosure
-        raise DeviceError(f"{kind} w={width / 1000:g}u has room for one row of "
-                          f"{max(0, (width - 2 * poly_enclosure + space) // (cut + space))} contacts in each head, "
-                          f"and its current needs {needed}; make w at least {least / 1000:g}u and scale l with it "
-                          f"to keep the resistance")
+    room = cuts_in_line(width - 2 * poly_enclosure, cut, space)
+    if room < needed:
+        least = line_length(needed, cut, space) + 2 * poly_enclosure
+        raise DeviceError(f"{kind} w={width / 1000:g}u has room for one row of {room} contacts in each head, and its "
+                          f"current needs {needed}; make w at least {least / 1000:g}u and scale l with it to keep "
+                          "the resistance")
     heads = []
     for y1 in (-head, length + body_to_cut - poly_enclosure):
         y2 = y1 + cut + 2 * poly_enclosure

@@ -32,11 +32,12 @@ def figures_of(text):
     figures = {}
     for name, value in FIGURE.findall(text):
         try:
-            figures[name] = float(value)
+            number = float(value)
         except ValueError:
-            figures[name] = math.nan
-        if not math.isfinite(figures[name]):
+            number = math.nan
+        if not math.isfinite(number):
             raise UnparsedFigure(f"ngspice printed '{name} = {value}', whose value is not a number")
+        figures[name] = number
     return figures
 
 

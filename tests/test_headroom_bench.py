@@ -1,6 +1,7 @@
 # Headroom bench on stand-in cells
 
 import re
+import tomllib
 
 import pytest
 
@@ -81,3 +82,9 @@ def test_bench_covers_every_hbt_and_output():
             for output in outputs:
                 assert f"v({node(output)})" in swings, f"{name} {output}: no swing line"
     assert placed == set(library.CELLS)
+
+
+def test_library_list_is_the_signoff_list():
+    # the coverage test above walks library.CELLS, so it must name every signed-off cell
+    configuration = tomllib.loads((ROOT / "signoff/clatchgen.toml").read_text())
+    assert sorted(configuration["library"]["cells"]) == sorted(library.CELLS)

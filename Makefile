@@ -5,26 +5,34 @@ CLATCHGEN = PYTHONPATH=$(CURDIR) $(PYTHON) -m clatchgen.cli
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: library setup rules layout views cases test pytest signoff pending commit-views clean
+.PHONY: library setup rules probe layout views margins cases test pytest signoff pending commit-views clean
 
-library: setup rules layout views
+library: setup rules probe layout views margins
 
 setup: .venv/done
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet "gdstk>=0.9" "PyYAML>=6" "pytest>=7"
+	.venv/bin/pip install --quiet "gdstk>=0.9" "PyYAML>=6" "klayout>=0.29" "pytest>=7"
 	touch $@
 
 # the rule table is built under build/ and held equal to the committed one
 rules:
 	$(CLATCHGEN) rules --output build/rules/sg13g2_rules.json
 
+# every drawable rule at its value and one grid past it, through the kit's DRC once
+probe:
+	$(CLATCHGEN) probe
+
 layout:
 	$(CLATCHGEN) layout --rules rules/sg13g2_rules.json
 
 views:
 	$(CLATCHGEN) views
+
+# least width, space and enclosure that the built cells draw
+margins:
+	$(CLATCHGEN) margins
 
 # own netlists at the generator's limits, drawn and checked for DRC and LVS
 cases:
@@ -36,8 +44,8 @@ cases:
 # stages whose parts are not built yet print so and take no time.
 test: setup
 	scripts/stage "install and unit tests" 4 $(MAKE) pytest
-	scripts/stage "rule table and probes" 4 $(MAKE) rules
-	scripts/stage "layout, extraction, views" 3 $(MAKE) layout views
+	scripts/stage "rule table and probes" 4 $(MAKE) rules probe
+	scripts/stage "layout, extraction, views" 3 $(MAKE) layout views margins
 	scripts/stage "own netlists at the generator's limits" 2 $(MAKE) cases
 	@echo "== stage: characterisation, two corners: not built yet (on signoff/pending)"
 	@echo "== stage: routed block: not built yet (on signoff/pending)"
@@ -64,6 +72,8 @@ commit-views:
 	cp build/lib/slow/*.lib lib/slow/
 	cp build/verilog/*.v verilog/
 	cp build/cdl/*.cdl cdl/
+	mkdir -p doc/reports
+	cp build/probe/rule_probes.rst build/probe/rule_probes.csv build/reports/cell_margins.csv doc/reports/
 
 clean:
 	rm -rf build

@@ -6,11 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdl, cell, lef, liberty, library, netlist, rules, template, verilog
+from . import cdl, cell, lef, liberty, library, margins, netlist, probe, rules, template, verilog
 from .files import write_text_atomic
 
 # the template, placement, device, layout and cell errors are all ValueErrors
 ERRORS = (rules.RuleError, netlist.NetlistError, ValueError)
+MARGINS = "build/reports/cell_margins.csv"
 RULE_TABLE = "rules/sg13g2_rules.json"
 BUILT_RULE_TABLE = "build/rules/sg13g2_rules.json"
 USER_FOLDER = "user"
@@ -133,6 +134,64 @@ def command_views(arguments):
     print(f"clatchgen views: {len(views)} cells -> {out / 'verilog'}, {cdl_path}")
 
 
+def command_probe(arguments):
+    # read every input before the DRC run
+    table = rules.RuleTable.load(arguments.rules)
+    geometry = probe.Geometry(table)
+    probes = probe.catalogue(geometry)
+    verdicts = probe.classify(table, probes, probe.read_reasons(arguments.not_probed))
+    probe.read_pending(arguments.pending)
+    placed, ties = probe.place(geometry, probes)
+    build = Path(arguments.build)
+    gds = build / "probe.gds"
+    probe.write_gds(table, placed, ties, gds)
+    print(f"clatchgen probe: {len(probes)} probes of {len({item.rule for item in probes})} rules, "
+          f"{len(placed)} probe shapes -> {gds}")
+
+    # run the kit's deck once, or judge a report given
+    if arguments.report:
+        report = Path(arguments.report)
+    else:
+        report, seconds = probe.run_drc(gds, build / "drc", pdk_root())
+        print(f"clatchgen probe: the kit's run_drc.py {' '.join(probe.DRC_OPTIONS)} took {seconds:.0f} s")
+    markers = probe.read_report(report)
+    strays = probe.attribute(placed, markers)
+    results = probe.judge(table, placed)
+    rows = probe.rule_verdicts(table, verdicts, results)
+    probe.write_csv(rows, build / "rule_probes.csv")
+    probe.write_rst(rows, table, strays, build / "rule_probes.rst")
+    counts = {verdict: sum(1 for row in rows if row["verdict"] == verdict) for verdict in probe.VERDICTS}
+    print(f"clatchgen probe: {len(rows)} rules: {counts['passed']} passed, {counts['missed']} missed, "
+          f"{counts['not probed']} not probed -> {build / 'rule_probes.rst'}, {build / 'rule_probes.csv'}")
+    for row in rows:
+        if row["verdict"] == "missed":
+            print(f"  missed {row['rule']}: {row['reason']}")
+
+    # misses must stand on the pending list, and markers must fall on probes
+    problems = probe.check_pending(rows, arguments.pending)
+    if strays:
+        problems.append(f"{len(strays)} markers fell on no probe: "
+                        + ", ".join(f"{category} at {box}" for category, box in strays[:5]))
+    if problems:
+        raise probe.ProbeError("; ".join(problems))
+
+
+def command_margins(arguments):
+    # measure every cell before the table is written
+    table = rules.RuleTable.load(arguments.rules)
+    cells = sources(arguments.cells)
+    rows = []
+    for cell_source in cells:
+        gds = home(arguments.build, cell_source) / "gds" / f"{cell_source.name}.gds"
+        rows += margins.measure(gds, table)
+    margins.write_csv(rows, arguments.output)
+    flush = [row for row in rows if row["margin_nm"] == "0"]
+    print(f"clatchgen margins: {len(rows)} least dimensions of {len(cells)} cells, {len(flush)} at exactly "
+          f"the rule's value -> {arguments.output}")
+    for row in flush:
+        print(f"  {row['cell']}: {row['rule']} {row['check']} of {row['layers']} at {row['value']} um")
+
+
 def read_lef_width(path, name):
     try:
         text = Path(path).read_text()
@@ -184,6 +243,27 @@ def make_parser():
     views_parser.add_argument("--build", default="build",
                               help="folder that holds the cells' LEF and takes lib/, verilog/ and cdl/ (default build)")
     views_parser.set_defaults(run=command_views)
+
+    probe_parser = commands.add_parser("probe", help="draw every drawable rule at its value and one grid past "
+                                       "it, and judge the kit's DRC on them")
+    probe_parser.add_argument("--rules", default=RULE_TABLE, help=f"rule table (default {RULE_TABLE})")
+    probe_parser.add_argument("--not-probed", default="rules/not_probed.csv",
+                              help="reasons of the rules that are not probed (default rules/not_probed.csv)")
+    probe_parser.add_argument("--pending", default="signoff/pending",
+                              help="pending list, which must hold every miss (default signoff/pending)")
+    probe_parser.add_argument("--build", default="build/probe",
+                              help="folder for probe.gds, the DRC run and the reports (default build/probe)")
+    probe_parser.add_argument("--report", help="judge this DRC report of an earlier run of the same probes "
+                              "instead of running the deck")
+    probe_parser.set_defaults(run=command_probe)
+
+    margins_parser = commands.add_parser("margins", help="measure the least width, space and enclosure that built "
+                                         "cells draw, against the rule table")
+    margins_parser.add_argument("cells", nargs="*", metavar="CELL", help=CELL_HELP)
+    margins_parser.add_argument("--rules", default=RULE_TABLE, help=f"rule table (default {RULE_TABLE})")
+    margins_parser.add_argument("--build", default="build", help="folder that holds gds/ (default build)")
+    margins_parser.add_argument("--output", default=MARGINS, help=f"table written (default {MARGINS})")
+    margins_parser.set_defaults(run=command_margins)
     return parser
 
 

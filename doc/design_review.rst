@@ -67,13 +67,21 @@ specification's 1.6 V.
        that overlap is allowed.
      - high
      - Such entries are kept with a flag. Only a used key that is missing, non-numeric or off-grid stops the run.
-     - The unit tests in ``tests/test_rules.py``.
+     - ``tests/test_rules.py``: ``test_not_a_number_kept`` and ``test_off_grid_kept`` (the kit's own ``LBE_h`` and
+       ``Cnt_c_sram``), ``test_zero_kept``, ``test_listed_rule_must_be_usable`` (a used key that is flagged),
+       ``test_value_refuses`` and ``test_require_lists_every_bad_key`` (a missing or garbled used key),
+       ``test_garbled_kit_files``, ``test_kinds_file_errors`` (an unknown kind, a rule that the table lacks) and
+       ``test_unknown_kit`` (the made-up kit ``nokit``). ``tests/test_layout.py`` stops a layout on a missing and on
+       a non-numeric used key.
    * - R8 The M1.c probe could never pass
      - A contact one grid outside Metal1 fires M1.c, Cnt.h and M1.c1 on the same shape (kit deck, 127 s).
      - medium
      - ``rules/kinds.csv`` lists the companion rules allowed for each probe, and a zero-enclosure probe keeps the
        opposite side at the endcap value.
-     - Not yet covered. The probe report showing M1.c passing with its companions will cover it.
+     - ``doc/reports/rule_probes.csv``, written by ``clatchgen probe`` from one run of the kit's deck in CI, shows
+       M1_c passed with Cnt.h and M1.c1 firing one grid past it. ``tests/test_probe.py``:
+       ``test_listed_companions_pass`` holds the companions of M1_c in the table, and
+       ``test_companion_not_listed_misses`` fails a probe on a companion that ``rules/kinds.csv`` does not list.
    * - R9 Schematic-side LVS faults cannot fail LVS
      - An Nx exchange in the schematic is followed by the generator and still matches, while a layout-side patch makes
        ``signoff extract`` refuse the netlist that the toggle table needs.

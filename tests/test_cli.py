@@ -107,7 +107,7 @@ def test_help_says_how_to_lay_out_your_own_netlist(project):
 def test_every_option_has_help():
     parser = cli.make_parser()
     commands = next(action for action in parser._actions if action.dest == "command")
-    assert set(commands.choices) == {"rules", "layout", "views"}
+    assert set(commands.choices) == {"rules", "layout", "views", "probe", "margins"}
     for name, subparser in commands.choices.items():
         for action in subparser._actions:
             print(name, action.dest, action.help)

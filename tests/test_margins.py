@@ -1,0 +1,110 @@
+# Least drawn dimensions of built cells
+
+import gdstk
+import pytest
+
+from clatchgen import margins
+from clatchgen.rules import RuleTable
+from conftest import clatchgen
+
+
+@pytest.fixture(scope="module")
+def table(table_data):
+    return RuleTable(table_data)
+
+
+def write_cell(path, table, boxes, device_boxes=()):
+    """A one-cell GDS of (layer, x1, y1, x2, y2) boxes in nm, with DEVICE_BOXES in an npn13G2 cell under it."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("margin_case")
+    for name, x1, y1, x2, y2 in boxes:
+        layer, datatype = table.layer(f"{name}.drawing")
+        top.add(gdstk.rectangle((x1 / 1000, y1 / 1000), (x2 / 1000, y2 / 1000), layer=layer, datatype=datatype))
+    if device_boxes:
+        device = library.new_cell("clatch_npn13G2_1")
+        for name, x1, y1, x2, y2 in device_boxes:
+            layer, datatype = table.layer(f"{name}.drawing")
+            device.add(gdstk.rectangle((x1 / 1000, y1 / 1000), (x2 / 1000, y2 / 1000), layer=layer,
+                                       datatype=datatype))
+        top.add(gdstk.Reference(device))
+    library.write_gds(str(path))
+    return path
+
+
+def row(rows, rule, layers):
+    return next(found for found in rows if found["rule"] == rule and found["layers"] == layers)
+
+
+@pytest.mark.parametrize("widths", [(160, 170), (170, 160)])
+def test_least_width_in_both_orders(table, tmp_path, widths):
+    boxes = [("Metal1", 0, 0, widths[0], 2000), ("Metal1", 1000, 0, 1000 + widths[1], 2000)]
+    rows = margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table)
+    found = row(rows, "M1_a", "Metal1")
+    assert found["least"] == "0.16" and found["margin_nm"] == "0"
+
+
+def test_one_grid_under_the_rule_shows_a_negative_margin(table, tmp_path):
+    boxes = [("Metal1", 0, 0, 155, 2000)]
+    found = row(margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table), "M1_a", "Metal1")
+    assert found["least"] == "0.155" and found["margin_nm"] == "-5"
+
+
+@pytest.mark.parametrize("gaps", [(180, 185), (185, 180)])
+def test_least_space_in_both_orders(table, tmp_path, gaps):
+    boxes = [("Metal1", 0, 0, 300, 500), ("Metal1", 300 + gaps[0], 0, 600 + gaps[0], 500),
+             ("Metal1", 0, 500 + gaps[1], 300, 1000 + gaps[1])]
+    found = row(margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table), "M1_b", "Metal1")
+    assert found["least"] == "0.18" and found["margin_nm"] == "0"
+
+
+def test_least_enclosure_and_device_cells_left_out(table, tmp_path):
+    # GatPoly encloses the contact by 0.07 on the left and more elsewhere; the npn13G2 cell's narrower
+    # Metal1 is the kit's device and is not measured
+    boxes = [("Cont", 0, 0, 160, 160), ("GatPoly", -70, -100, 260, 260)]
+    device = [("Metal1", 5000, 0, 5100, 2000)]
+    rows = margins.measure(write_cell(tmp_path / "case.gds", table, boxes, device), table)
+    assert row(rows, "Cnt_d", "GatPoly Cont")["least"] == "0.07"
+    assert not [found for found in rows if found["rule"] == "M1_a"]
+
+
+def test_missing_and_garbled_gds_fail(table, tmp_path):
+    with pytest.raises(margins.MarginError, match="not found"):
+        margins.measure(tmp_path / "none.gds", table)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"this is not a stream file")
+    with pytest.raises(margins.MarginError, match="not readable"):
+        margins.measure(garbled, table)
+
+
+def test_two_top_cells_fail(table, tmp_path):
+    library = gdstk.Library()
+    for name in ("one", "two"):
+        library.new_cell(name).add(gdstk.rectangle((0, 0), (1, 1), layer=8))
+    library.write_gds(str(tmp_path / "two.gds"))
+    with pytest.raises(margins.MarginError, match="2 top cells"):
+        margins.measure(tmp_path / "two.gds", table)
+
+
+def test_resistor_heads_against_gdstk(project, table):
+    """The least GatPoly enclosure of a contact in a built buffer, measured again from gdstk boxes."""
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 0, result.stderr
+    gds = project / "build/gds/clatch_buf_1.gds"
+    found = row(margins.measure(gds, table), "Cnt_d", "GatPoly Cont")
+
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0].copy("flat").flatten()
+    poly_layer, cut_layer = table.layer("GatPoly.drawing"), table.layer("Cont.drawing")
+    polys = [polygon.bounding_box() for polygon in top.polygons
+             if (polygon.layer, polygon.datatype) == poly_layer]
+    least = None
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) != cut_layer:
+            continue
+        (x1, y1), (x2, y2) = polygon.bounding_box()
+        for (px1, py1), (px2, py2) in polys:
+            if px1 <= x1 and py1 <= y1 and x2 <= px2 and y2 <= py2:
+                enclosure = min(x1 - px1, y1 - py1, px2 - x2, py2 - y2)
+                least = enclosure if least is None else min(least, enclosure)
+    assert least is not None
+    assert round(least, 4) == float(found["least"])

@@ -146,7 +146,7 @@ def command_probe(arguments):
     gds = build / "probe.gds"
     probe.write_gds(table, placed, ties, gds)
     print(f"clatchgen probe: {len(probes)} probes of {len({item.rule for item in probes})} rules, "
-          f"{len(placed)} probe shapes -> {gds}")
+          f"{len(placed)} drawings -> {gds}")
 
     # run the kit's deck once, or judge a report given
     if arguments.report:
@@ -190,6 +190,12 @@ def command_margins(arguments):
           f"the rule's value -> {arguments.output}")
     for row in flush:
         print(f"  {row['cell']}: {row['rule']} {row['check']} of {row['layers']} at {row['value']} um")
+
+    # A cell under a rule fails here as well, because the kit's deck misses the space of two wide lines.
+    under = [row for row in rows if row["margin_nm"] and int(row["margin_nm"]) < 0]
+    if under:
+        raise margins.MarginError("; ".join(f"{row['cell']}: {row['rule']} {row['check']} of {row['layers']} is "
+                                            f"{row['least']} um, under {row['value']} um" for row in under))
 
 
 def read_lef_width(path, name):

@@ -20,16 +20,22 @@ MEASURES = (
     ("M1_a", "width", ("Metal1",)),
     ("M1_b", "space", ("Metal1",)),
     ("M1_c1", "enclosure", ("Metal1", "Cont")),
+    ("M1_e", "wide space", ("Metal1",)),
+    ("M1_f", "wide space", ("Metal1",)),
     ("V1_b", "space", ("Via1",)),
     ("V1_c", "enclosure", ("Metal1", "Via1")),
     ("Mn_a", "width", ("Metal2",)),
     ("Mn_b", "space", ("Metal2",)),
     ("Mn_c", "enclosure", ("Metal2", "Via1")),
+    ("Mn_e", "wide space", ("Metal2",)),
+    ("Mn_f", "wide space", ("Metal2",)),
     ("Vn_b", "space", ("Via2",)),
     ("Vn_c", "enclosure", ("Metal2", "Via2")),
     ("Mn_a", "width", ("Metal3",)),
     ("Mn_b", "space", ("Metal3",)),
     ("Mn_c", "enclosure", ("Metal3", "Via2")),
+    ("Mn_e", "wide space", ("Metal3",)),
+    ("Mn_f", "wide space", ("Metal3",)),
     ("pSD_a", "width", ("pSD",)),
     ("pSD_b", "space", ("pSD",)),
     ("Sal_a", "width", ("SalBlock",)),
@@ -78,8 +84,17 @@ def regions(path, table):
     return top.name, layout.dbu, region
 
 
-def violations(check, value, first, second=None):
-    """Markers of a check at VALUE database units: width, space, enclosure of SECOND, or separation."""
+def violations(check, value, first, second=None, wide=None):
+    """Markers of a check at VALUE database units: width, space, enclosure of SECOND, separation, or the space
+    of a wide line given as WIDE = (its wide part, the least parallel run)."""
+    if check == "wide space":
+        # The kit's deck separates a layer from its own wide part, which misses two wide lines side by side,
+        # so every space over the run is kept where one of its two edges lies on a wide part.
+        import klayout.db as db
+
+        part, run = wide
+        pairs = first.space_check(value, False, db.Region.Euclidian, None, run, None)
+        return sum(1 for pair in pairs.each() if not part.interacting(db.Edges([pair.first, pair.second])).is_empty())
     if check == "width":
         return first.width_check(value).count()
     if check == "space":
@@ -91,20 +106,20 @@ def violations(check, value, first, second=None):
     raise MarginError(f"unknown check '{check}'")
 
 
-def least(check, grid, first, second=None):
+def least(check, grid, first, second=None, wide=None):
     """The least drawn dimension on the grid: the largest value at which the check finds nothing."""
     if first.is_empty() or (second is not None and second.is_empty()):
         return None
     if check == "enclosure" and second.inside(first).is_empty():
         return None
-    if violations(check, grid, first, second):
+    if violations(check, grid, first, second, wide):
         return 0
     low, high = 1, LIMIT // grid
-    if violations(check, high * grid, first, second) == 0:
+    if violations(check, high * grid, first, second, wide) == 0:
         return LIMIT
     while high - low > 1:
         middle = (low + high) // 2
-        if violations(check, middle * grid, first, second) == 0:
+        if violations(check, middle * grid, first, second, wide) == 0:
             low = middle
         else:
             high = middle
@@ -119,7 +134,11 @@ def measure(path, table):
     for rule, check, layers in MEASURES:
         value = int(round(table.value(rule) / dbu))
         shapes = [region(layer) for layer in layers]
-        found = least(check, grid, *shapes)
+        wide = None
+        if check == "wide space":
+            half = int(round(table.value(f"{rule}_w") / dbu)) // 2
+            wide = (shapes[0].sized(-half).sized(half), int(round(table.value(f"{rule}_cr") / dbu)) + 1)
+        found = least(check, grid, *shapes, wide=wide)
         if found is None:
             continue
         text = f">={LIMIT * dbu:g}" if found >= LIMIT else f"{found * dbu:g}"

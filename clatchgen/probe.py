@@ -15,7 +15,8 @@ from pathlib import Path
 
 import gdstk
 
-from .devices import npn13g2, npn13g2_terminals
+from .cell import snap_up
+from .devices import nm, npn13g2, npn13g2_terminals
 from .files import write_text_atomic
 from .rules import RuleError
 
@@ -26,7 +27,6 @@ TOP = "clatch_probe"
 # layers that the generator draws or that npn13G2, rsil and rppd use
 DRAWN_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "nSD",
                 "SalBlock", "EXTBlock", "RES", "PolyRes", "HeatRes", "TRANS", "EmWind", "HeatTrans", "TEXT")
-NPN_LAYERS = ("TRANS", "EmWind", "HeatTrans", "nSD")
 
 REASONS = {
     "not a dimension": "a count, ratio, parameter or flagged value, not a length to draw",
@@ -58,7 +58,13 @@ class Probe:
     senses: tuple
     deck: str
     layers: str = ""
+    variant: str = ""
     alone: bool = False
+
+    @property
+    def label(self):
+        """The probe's name among the probes of its rule."""
+        return " ".join(part for part in (self.layers.split()[:1] + [self.variant]) if part)
 
 
 @dataclass
@@ -68,14 +74,6 @@ class Placed:
     shapes: list
     box: tuple = (0, 0, 0, 0)
     fired: list = field(default_factory=list)
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def snap_up(value, grid):
-    return int(math.ceil(value / grid - 1e-9) * grid)
 
 
 class Geometry:
@@ -89,7 +87,7 @@ class Geometry:
         return nm(self.table.value(key))
 
     def wide(self, key, factor=1.25):
-        return snap_up(self.v(key) * factor + self.grid, self.grid)
+        return snap_up(math.ceil(round(self.v(key) * factor, 6)) + self.grid, self.grid)
 
     def past(self, key, step):
         return self.v(key) + step * self.grid
@@ -107,9 +105,16 @@ class Geometry:
             return [(layer, 0, 0, w, length), (layer, w + d, 0, 2 * w + d, length)]
         return draw
 
-    def wide_space(self, key, layer, width_key, run_key):
-        width = snap_up(self.v(width_key) + 200, self.grid)
-        return self.space(key, layer, None, length=self.v(run_key) + 1000, width=width)
+    def wide_space(self, key, layer, width_key, run_key, narrow_key=None):
+        """Two lines past the rule's width over more than its run, or one of them narrow (NARROW_KEY's width)."""
+        wide = snap_up(self.v(width_key) + 200, self.grid)
+        narrow = self.wide(narrow_key) if narrow_key else wide
+        length = self.v(run_key) + 1000
+
+        def draw(step):
+            d = self.past(key, step)
+            return [(layer, 0, 0, wide, length), (layer, wide + d, 0, wide + d + narrow, length)]
+        return draw
 
     def area(self, key, layer, width_key, hole=False):
         """A rectangle, or a hole in a ring, of exactly the rule's area."""
@@ -324,8 +329,8 @@ def catalogue(geometry):
     g = geometry
     probes = []
 
-    def add(rule, draw, deck=None, senses=MIN, layers=""):
-        probes.append(Probe(rule, draw, senses, deck or rule.replace("_", ".", 1), layers))
+    def add(rule, draw, deck=None, senses=MIN, layers="", variant=""):
+        probes.append(Probe(rule, draw, senses, deck or rule.replace("_", ".", 1), layers, variant))
 
     # FEOL widths, spaces and areas
     add("Act_a", g.width("Act_a", "Activ"))
@@ -363,8 +368,9 @@ def catalogue(geometry):
     add("M1_c", g.cut_enclosure("M1_c", "Cont", "Metal1", others=g.v("M1_c1")))
     add("M1_c1", g.cut_endcap("M1_c1", "Cont", "Metal1", "M1_c"))
     add("M1_d", g.area("M1_d", "Metal1", "M1_a"))
-    add("M1_e", g.wide_space("M1_e", "Metal1", "M1_e_w", "M1_e_cr"))
-    add("M1_f", g.wide_space("M1_f", "Metal1", "M1_f_w", "M1_f_cr"))
+    for variant, narrow in (("both wide", None), ("one wide", "M1_a")):
+        add("M1_e", g.wide_space("M1_e", "Metal1", "M1_e_w", "M1_e_cr", narrow), variant=variant)
+        add("M1_f", g.wide_space("M1_f", "Metal1", "M1_f_w", "M1_f_cr", narrow), variant=variant)
     add("V1_a", g.cut_exact("Via1"), senses=EXACT)
     add("V1_b", g.cut_space("V1_b", "Via1"))
     add("V1_b1", g.cut_space("V1_b1", "Via1", count=int(g.table.value("V1_b1_nr")) + 1))
@@ -377,8 +383,11 @@ def catalogue(geometry):
         add("Mn_c", g.cut_enclosure("Mn_c", f"Via{number - 1}", metal, others=g.v("Vn_c1")), f"{deck}.c",
             layers=f"{metal} Via{number - 1}")
         add("Mn_d", g.area("Mn_d", metal, "Mn_a"), f"{deck}.d", layers=metal)
-        add("Mn_e", g.wide_space("Mn_e", metal, "Mn_e_w", "Mn_e_cr"), f"{deck}.e", layers=metal)
-        add("Mn_f", g.wide_space("Mn_f", metal, "Mn_f_w", "Mn_f_cr"), f"{deck}.f", layers=metal)
+        for variant, narrow in (("both wide", None), ("one wide", "Mn_a")):
+            add("Mn_e", g.wide_space("Mn_e", metal, "Mn_e_w", "Mn_e_cr", narrow), f"{deck}.e", layers=metal,
+                variant=variant)
+            add("Mn_f", g.wide_space("Mn_f", metal, "Mn_f_w", "Mn_f_cr", narrow), f"{deck}.f", layers=metal,
+                variant=variant)
     add("Vn_a", g.cut_exact("Via2"), "V2.a", senses=EXACT, layers="Via2")
     add("Vn_b", g.cut_space("Vn_b", "Via2"), "V2.b", layers="Via2")
     add("Vn_b1", g.cut_space("Vn_b1", "Via2", count=int(g.table.value("Vn_b1_nr")) + 1), "V2.b1", layers="Via2")
@@ -659,7 +668,7 @@ def judge(table, placed):
     results = {}
     for item in placed:
         probe = item.probe
-        entry = results.setdefault((probe.rule, probe.layers), {"probe": probe, "at": [], "past": {}, "why": []})
+        entry = results.setdefault((probe.rule, probe.label), {"probe": probe, "at": [], "past": {}, "why": []})
         if item.step == 0:
             entry["at"] = item.fired
             if item.fired:
@@ -694,7 +703,7 @@ def rule_verdicts(table, verdicts, results):
         layered = len(mine) > 1
         at, past, why = [], [], []
         for result in mine:
-            prefix = f"{result['probe'].layers.split()[0]}: " if layered else ""
+            prefix = f"{result['probe'].label}: " if layered else ""
             at.append(prefix + (" ".join(result["at"]) or "none"))
             for side, fired in sorted(result["past"].items(), key=lambda pair: pair[0] != "below"):
                 past.append(f"{prefix}{side}: {' '.join(fired) or 'none'}")

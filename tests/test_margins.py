@@ -108,3 +108,36 @@ def test_resistor_heads_against_gdstk(project, table):
                 least = enclosure if least is None else min(least, enclosure)
     assert least is not None
     assert round(least, 4) == float(found["least"])
+
+
+# the space of wide lines, which the kit's deck misses between two wide lines
+
+@pytest.mark.parametrize("widths", [(500, 500), (500, 200), (200, 500)])
+def test_wide_space_at_the_value_and_one_grid_under(table, tmp_path, widths):
+    for gap, margin in ((220, "0"), (215, "-5")):
+        boxes = [("Metal1", 0, 0, widths[0], 2000), ("Metal1", widths[0] + gap, 0, widths[0] + gap + widths[1], 2000)]
+        found = row(margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table), "M1_e", "Metal1")
+        assert found["margin_nm"] == margin
+
+
+def test_wide_space_needs_a_wide_line_and_the_run(table, tmp_path):
+    # two narrow lines, and two wide lines running side by side for exactly the rule's run, are not judged
+    for boxes in ([("Metal1", 0, 0, 200, 2000), ("Metal1", 400, 0, 600, 2000)],
+                  [("Metal1", 0, 0, 500, 1000), ("Metal1", 700, 0, 1200, 1000)]):
+        found = row(margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table), "M1_e", "Metal1")
+        assert found["least"] == ">=1"
+    boxes = [("Metal1", 0, 0, 500, 1005), ("Metal1", 700, 0, 1200, 1005)]
+    found = row(margins.measure(write_cell(tmp_path / "case.gds", table, boxes), table), "M1_e", "Metal1")
+    assert found["margin_nm"] == "-20"
+
+
+def test_margins_command_fails_under_a_rule(project, table):
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 0, result.stderr
+    result = clatchgen(project, "margins", "clatch_buf_1", "--output", project / "margins.csv")
+    assert result.returncode == 0, result.stderr
+    write_cell(project / "build/gds/clatch_buf_1.gds", table,
+               [("Metal1", 0, 0, 500, 2000), ("Metal1", 715, 0, 1215, 2000)])
+    result = clatchgen(project, "margins", "clatch_buf_1", "--output", project / "margins.csv")
+    assert result.returncode == 1
+    assert "M1_e wide space of Metal1 is 0.215 um, under 0.22 um" in result.stderr

@@ -55,9 +55,9 @@ def centre(item):
     return (middle[0] - 10, middle[1] - 10, middle[0] + 10, middle[1] + 10)
 
 
-def find(placed, rule, step, layers=""):
+def find(placed, rule, step, label=""):
     return next(item for item in placed if item.probe.rule == rule and item.step == step
-                and item.probe.layers == layers)
+                and item.probe.label == label)
 
 
 def perfect(placed):
@@ -71,10 +71,10 @@ def write(tmp_path, text, name="report.lyrdb"):
     return path
 
 
-def verdict(table, placed, path, rule, layers=""):
+def verdict(table, placed, path, rule, label=""):
     strays = probe.attribute(placed, probe.read_report(path))
     assert not strays
-    result = probe.judge(table, placed)[(rule, layers)]
+    result = probe.judge(table, placed)[(rule, label)]
     return "missed" if result["why"] else "passed", result["why"]
 
 
@@ -123,14 +123,14 @@ def test_listed_companions_pass(table, layout, tmp_path):
 def test_companion_on_its_own_layer(table, layout, tmp_path):
     # Vn_c1 on a Via2 probe is the deck's V2.c1, and V3.c1 is not it
     placed = fresh(layout)
-    target = centre(find(placed, "Vn_c", -1, "Metal2 Via2"))
+    target = centre(find(placed, "Vn_c", -1, "Metal2"))
     good = item_xml("V2.c1", target)
     assert verdict(table, placed, write(tmp_path, HEAD + perfect(placed) + good + TAIL), "Vn_c",
-                   "Metal2 Via2")[0] == "passed"
+                   "Metal2")[0] == "passed"
     placed = fresh(layout)
     bad = item_xml("V3.c1", target)
     assert verdict(table, placed, write(tmp_path, HEAD + perfect(placed) + bad + TAIL), "Vn_c",
-                   "Metal2 Via2")[0] == "missed"
+                   "Metal2")[0] == "missed"
 
 
 def test_marker_off_every_probe_is_a_stray(layout, tmp_path):
@@ -165,6 +165,29 @@ def test_missing_report_fails(tmp_path):
 def test_drc_that_cannot_run_fails(tmp_path):
     with pytest.raises(probe.ProbeError, match="not there"):
         probe.run_drc(tmp_path / "probe.gds", tmp_path / "drc", tmp_path / "nokit")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("sys.exit(3)", "exit code 3"),
+    ("print('Traceback (most recent call last):'); sys.exit(1)", "a part of the deck failed"),
+    ("print('metal1 generated an exception: boom'); sys.exit(0)", "a part of the deck failed"),
+])
+def test_drc_runner_that_breaks_fails(tmp_path, body, message):
+    # a stand-in for the kit's runner, under a made-up kit root
+    script = tmp_path / "root" / probe.DRC_SCRIPT
+    script.parent.mkdir(parents=True)
+    script.write_text(f"import sys\n{body}\n")
+    with pytest.raises(probe.ProbeError, match=message):
+        probe.run_drc(tmp_path / "probe.gds", tmp_path / "drc", tmp_path / "root")
+
+
+def test_drc_run_without_report_fails(tmp_path):
+    script = tmp_path / "root" / probe.DRC_SCRIPT
+    script.parent.mkdir(parents=True)
+    script.write_text("import sys\nsys.exit(0)\n")
+    report, _ = probe.run_drc(tmp_path / "probe.gds", tmp_path / "drc", tmp_path / "root")
+    with pytest.raises(probe.ProbeError, match="not found"):
+        probe.read_report(report)
 
 
 # classification and pending list

@@ -18,7 +18,7 @@ Run the tests, the sign-off and print the open items:
 
 `make probe` draws every rule of the table whose kind the generator can draw, once at its value and once one 5 nm grid past it, into `build/probe/probe.gds`, and runs the kit's `run_drc.py --no_density --mp=2` on it once (about two minutes). A rule passes when nothing fires at its value and, past it, the rule fires with nothing but the companions that `rules/kinds.csv` lists. Rules that are not probed take their reason from their kind or from `rules/not_probed.csv`. A rule with neither a probe nor a reason stops the run. The verdicts go to `build/probe/rule_probes.rst` and `.csv`, and every miss must stand in `signoff/pending` as `library:probe:RULE`, or `make probe` fails. To judge a report again without the deck, give it with `--report build/probe/drc/probe_clatch_probe_full.lyrdb`.
 
-`make margins` measures, on each built cell without its npn13G2 devices, the least width, space and enclosure of the rules that the generator draws, and writes `build/reports/cell_margins.csv`. A margin of 0 nm means that the cell draws that rule at exactly its value.
+`make margins` measures, on each built cell without its npn13G2 devices, the least width, space and enclosure of the rules that the generator draws, and writes `build/reports/cell_margins.csv`. A margin of 0 nm means that the cell draws that rule at exactly its value. A negative margin stops the run, because the kit's deck does not see every such case: its M1.e, M1.f and the like miss two wide lines side by side (see the misses of the probe report), so `margins` measures that space itself.
 
 Signoff holds the committed `doc/reports/` copies equal to the fresh ones.
 

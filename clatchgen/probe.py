@@ -365,6 +365,7 @@ def catalogue(geometry):
     # metals and vias
     add("M1_a", g.width("M1_a", "Metal1"))
     add("M1_b", g.space("M1_b", "Metal1", "M1_a"))
+    # a zero enclosure keeps the other sides at the endcap value
     add("M1_c", g.cut_enclosure("M1_c", "Cont", "Metal1", others=g.v("M1_c1")))
     add("M1_c1", g.cut_endcap("M1_c1", "Cont", "Metal1", "M1_c"))
     add("M1_d", g.area("M1_d", "Metal1", "M1_a"))
@@ -374,13 +375,13 @@ def catalogue(geometry):
     add("V1_a", g.cut_exact("Via1"), senses=EXACT)
     add("V1_b", g.cut_space("V1_b", "Via1"))
     add("V1_b1", g.cut_space("V1_b1", "Via1", count=int(g.table.value("V1_b1_nr")) + 1))
-    add("V1_c", g.cut_enclosure("V1_c", "Via1", "Metal1", others=g.v("V1_c1")))
+    add("V1_c", g.cut_enclosure("V1_c", "Via1", "Metal1", others=g.wide("V1_c1")))
     add("V1_c1", g.cut_endcap("V1_c1", "Via1", "Metal1", "V1_c"))
     for metal, number in (("Metal2", 2), ("Metal3", 3)):
         deck = f"M{number}"
         add("Mn_a", g.width("Mn_a", metal), f"{deck}.a", layers=metal)
         add("Mn_b", g.space("Mn_b", metal, "Mn_a"), f"{deck}.b", layers=metal)
-        add("Mn_c", g.cut_enclosure("Mn_c", f"Via{number - 1}", metal, others=g.v("Vn_c1")), f"{deck}.c",
+        add("Mn_c", g.cut_enclosure("Mn_c", f"Via{number - 1}", metal, others=g.wide("Vn_c1")), f"{deck}.c",
             layers=f"{metal} Via{number - 1}")
         add("Mn_d", g.area("Mn_d", metal, "Mn_a"), f"{deck}.d", layers=metal)
         for variant, narrow in (("both wide", None), ("one wide", "Mn_a")):
@@ -391,7 +392,7 @@ def catalogue(geometry):
     add("Vn_a", g.cut_exact("Via2"), "V2.a", senses=EXACT, layers="Via2")
     add("Vn_b", g.cut_space("Vn_b", "Via2"), "V2.b", layers="Via2")
     add("Vn_b1", g.cut_space("Vn_b1", "Via2", count=int(g.table.value("Vn_b1_nr")) + 1), "V2.b1", layers="Via2")
-    add("Vn_c", g.cut_enclosure("Vn_c", "Via2", "Metal2", others=g.v("Vn_c1")), "V2.c", layers="Metal2 Via2")
+    add("Vn_c", g.cut_enclosure("Vn_c", "Via2", "Metal2", others=g.wide("Vn_c1")), "V2.c", layers="Metal2 Via2")
     add("Vn_c1", g.cut_endcap("Vn_c1", "Via2", "Metal2", "Vn_c"), "V2.c1", layers="Metal2 Via2")
 
     # poly resistors

@@ -4,6 +4,8 @@ import csv
 import io
 from pathlib import Path
 
+import klayout.db as db
+
 from .files import write_text_atomic
 from .rules import RuleError
 
@@ -47,6 +49,7 @@ MEASURES = (
     ("Rsil_b", "separation", ("RES", "Cont")),
 )
 DEVICE_CELLS = "clatch_npn13G2_*"
+# largest dimension measured, in database units
 LIMIT = 1000
 FIELDS = ("cell", "rule", "check", "layers", "value", "least", "margin_nm")
 
@@ -57,8 +60,6 @@ class MarginError(RuleError):
 
 def regions(path, table):
     """Every layer of the top cell of a GDS, flat, without the npn13G2 cells."""
-    import klayout.db as db
-
     path = Path(path)
     if not path.is_file():
         raise MarginError(f"{path}: GDS not found")
@@ -90,8 +91,6 @@ def violations(check, value, first, second=None, wide=None):
     if check == "wide space":
         # The kit's deck separates a layer from its own wide part, which misses two wide lines side by side,
         # so every space over the run is kept where one of its two edges lies on a wide part.
-        import klayout.db as db
-
         part, run = wide
         pairs = first.space_check(value, False, db.Region.Euclidian, None, run, None)
         return sum(1 for pair in pairs.each() if not part.interacting(db.Edges([pair.first, pair.second])).is_empty())

@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import gdstk
 from .cell import snap_up
 from .devices import nm, npn13g2, npn13g2_terminals
 from .files import write_generated_csv, write_text_atomic
-from .rules import RuleError
+from .rules import RuleError, read_xml
 
 DRC_SCRIPT = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 DRC_OPTIONS = ("--no_density", "--mp=2")
@@ -600,13 +599,7 @@ def run_drc(gds, run_dir, pdk_root):
 
 def read_report(path, top=TOP):
     """Markers of a KLayout report database as (category, (x1, y1, x2, y2)) in nm."""
-    path = Path(path)
-    if not path.is_file():
-        raise ProbeError(f"{path}: DRC report not found")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as problem:
-        raise ProbeError(f"{path}: DRC report not readable ({problem})") from None
+    root = read_xml(path, ProbeError)
     if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
         raise ProbeError(f"{path}: not a KLayout report database with categories and items")
     if not list(root.find("categories")):

@@ -141,14 +141,18 @@ def read_map(path):
     return layers
 
 
-def read_properties(path):
+def read_xml(path, error=RuleError):
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"{path}: file not found")
+        raise error(f"{path}: file not found")
     try:
-        root = ElementTree.parse(path).getroot()
+        return ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as problem:
-        raise KitError(f"{path}: not readable XML ({problem})") from None
+        raise error(f"{path}: not readable XML ({problem})") from None
+
+
+def read_properties(path):
+    root = read_xml(path, KitError)
     layers = {}
     for properties in root.iter("properties"):
         name = properties.findtext("name")

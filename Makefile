@@ -5,7 +5,7 @@ CLATCHGEN = PYTHONPATH=$(CURDIR) $(PYTHON) -m clatchgen.cli
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: library setup rules probe layout views margins guard budget cases sweep chain test pytest signoff pending commit-views clean
+.PHONY: library setup rules probe layout views margins guard budget cases sweep chain toggle test pytest signoff pending commit-views clean
 
 library: setup rules probe layout views margins guard budget
 
@@ -56,6 +56,13 @@ chain: layout
 sweep:
 	signoff run signoff/sweep.toml --only spec; status=$$?; $(CLATCHGEN) sweep && exit $$status
 
+# maximum toggle rate of both latches on their extracted netlists, then the
+# committed table held to the fresh one
+toggle:
+	signoff extract signoff/clatchgen.toml clatch_latch_sym_1 clatch_latch_asym_1
+	$(CLATCHGEN) toggle
+	$(CLATCHGEN) toggle --committed doc/reports/toggle.csv
+
 # The stages and their budgets follow the CI table of the architecture;
 # stages whose parts are not built yet print so and take no time.
 test: setup
@@ -64,7 +71,8 @@ test: setup
 	scripts/stage "layout, extraction, views" 3 $(MAKE) layout views margins guard budget
 	scripts/stage "own netlists at the generator's limits" 2 $(MAKE) cases
 	scripts/stage "corner sweep" 6 $(MAKE) sweep
-	@echo "== stage: characterisation, two corners: not built yet (on signoff/pending)"
+	scripts/stage "toggle table of the latches, two corners" 6 $(MAKE) toggle
+	@echo "== stage: characterisation, two corners: Liberty timing not built yet (on signoff/pending)"
 	@echo "== stage: routed block: not built yet (on signoff/pending)"
 	@echo "== stage: sensitivity point and independent bench: not built yet (on signoff/pending)"
 	scripts/stage "signoff run, faults included" 22 $(MAKE) signoff
@@ -91,6 +99,7 @@ commit-views:
 	cp build/cdl/*.cdl cdl/
 	mkdir -p doc/reports
 	cp build/probe/rule_probes.rst build/probe/rule_probes.csv build/reports/cell_margins.csv doc/reports/
+	cp build/toggle/toggle.csv doc/reports/
 	mkdir -p doc/studies
 	cp build/studies/sweep.rst doc/studies/
 

@@ -1,17 +1,51 @@
-* Headroom, swing and tail current of the CML buffers
-* Each buffer is placed twice with its inputs held in the two states, so one
-* operating point shows every HBT both on and off. The bias stand-in feeds
-* VREF, as in the fixture of the logic checks.
+* Headroom, swing and tail current of the CML buffers and ECL latches
+* Each buffer is placed in its two input states, and each latch in four:
+* transparent with D high and low, and holding a 1 and a 0. One operating
+* point then shows every HBT both on and off. The bias stand-in feeds VREF,
+* as in the fixture of the logic checks.
 
+* The latches' schematics are read here until their layouts are extracted.
+* signoff drops the bench's own definition of every listed cell and
+* simulates its extracted netlist in its place.
 .include $ROOT/benches/bias_standin.sp
+.include $ROOT/cells/clatch_latch_sym_1.spice
+.include $ROOT/cells/clatch_latch_asym_1.spice
 
-VCC VCC 0 {vdd}
+* The figures come from the end of a transient, not from an operating point.
+* With eight latches and their self-heating, ngspice's operating point search
+* failed at scattered points of the sweep, even with gmin and source stepping.
+* Every source of the bench rises from zero over 5 ns, so the search at time
+* zero has only the bias stand-in to solve. The run lasts 45 ns, seven thermal
+* time constants of an npn13G2 (rth times cth, about 5 ns at any Nx) past the
+* last change, so the end is the DC point of every HBT that carries current.
+* The emitter of an idle pair, which only leakage charges, can still lag by
+* about a millivolt (0.7 mV in the latch prototype's idle VCE at hbt bcs, res
+* wcs, 150 C, 3.15 V, against the operating point). Gear integration and the slow rise
+* carried the buffer tails through the rise at -40 C, where the trapezoidal
+* rule gave up, and a 1e12 ohm shunt on every node (3 pA at 3 V) helps the
+* search at time zero. With VMREF below, these settings passed all 88 points
+* of the corner sweep, where starting from zero on every node (uic) failed at
+* 28 of them.
+.option rshunt=1e12
+VCC VCC 0 pwl(0 0 5n {vdd})
 XBIAS VREF_BIAS VCC 0 bias_standin
-VMREF VREF_BIAS VREF 0
+* VMREF measures the base current that VREF feeds. Until 5 ns it also holds
+* VREF about 1.1 V under the stand-in's output, near zero, so that no tail
+* conducts into a collector with no supply yet; the search at time zero
+* failed on that at 125 C and 150 C.
+VMREF VREF_BIAS VREF pwl(0 1.1 5n 0)
 
-VHIGH HIGH 0 {vdd}
-VLOW LOW 0 {vdd - 0.28}
+* data levels at L0
+VHIGH HIGH 0 pwl(0 0 5n {vdd})
+VLOW LOW 0 pwl(0 0 5n {vdd - 0.28})
 
+* clock levels at L1
+* The level shift is not built yet, so the clock takes fixed levels one VBE
+* under L0, vdd - 0.9 V high and vdd - 1.18 V low.
+VCLKHIGH CLKHIGH 0 pwl(0 0 5n {vdd - 0.9})
+VCLKLOW CLKLOW 0 pwl(0 0 5n {vdd - 1.18})
+
+* buffers in both input states
 VM1A VCC VCC1A 0
 VM1B VCC VCC1B 0
 VM2A VCC VCC2A 0
@@ -21,14 +55,40 @@ X1B LOW HIGH Y1B Y1B_N VREF VCC1B 0 clatch_buf_1
 X2A HIGH LOW Y2A Y2A_N VREF VCC2A 0 clatch_buf_2
 X2B LOW HIGH Y2B Y2B_N VREF VCC2B 0 clatch_buf_2
 
+* latches transparent with D high and low, then holding a 1 and a 0
+* A holding latch is bistable and could rest on its metastable point, where
+* the swing reads zero. So the holding latches are written: VWRITE lifts their
+* CLK over CLK_N until 8 ns and lets it go by 10 ns. Each keeps the D that
+* wrote it.
+VM3A VCC VCC3A 0
+VM3B VCC VCC3B 0
+VM3C VCC VCC3C 0
+VM3D VCC VCC3D 0
+VM4A VCC VCC4A 0
+VM4B VCC VCC4B 0
+VM4C VCC VCC4C 0
+VM4D VCC VCC4D 0
+VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0)
+X3A HIGH LOW CLKHIGH CLKLOW Q3A Q3A_N VREF VCC3A 0 clatch_latch_sym_1
+X3B LOW HIGH CLKHIGH CLKLOW Q3B Q3B_N VREF VCC3B 0 clatch_latch_sym_1
+X3C HIGH LOW WRITE CLKHIGH Q3C Q3C_N VREF VCC3C 0 clatch_latch_sym_1
+X3D LOW HIGH WRITE CLKHIGH Q3D Q3D_N VREF VCC3D 0 clatch_latch_sym_1
+X4A HIGH LOW CLKHIGH CLKLOW Q4A Q4A_N VREF VCC4A 0 clatch_latch_asym_1
+X4B LOW HIGH CLKHIGH CLKLOW Q4B Q4B_N VREF VCC4B 0 clatch_latch_asym_1
+X4C HIGH LOW WRITE CLKHIGH Q4C Q4C_N VREF VCC4C 0 clatch_latch_asym_1
+X4D LOW HIGH WRITE CLKHIGH Q4D Q4D_N VREF VCC4D 0 clatch_latch_asym_1
+
 * a lone load-size rppd at the nominal swing, for the current it should carry
 VPROBE PROBE 0 0.28
 XRPROBE PROBE 0 0 rppd w=3.02u l=2.995u
 
 .control
-op
+* write the holding latches, release them, and settle
+option method=gear
+tran 50p 45n
+let last = length(v(vcc)) - 1
 
-* collector-emitter voltage and collector current of every HBT
+* collector-emitter voltage of every HBT
 let vce_x1a_xq1 = v(y1a_n) - v(x1a.e)
 let vce_x1a_xq2 = v(y1a) - v(x1a.e)
 let vce_x1a_xqd = v(x1a.e) - v(x1a.t)
@@ -45,112 +105,205 @@ let vce_x2b_xq1 = v(y2b_n) - v(x2b.e)
 let vce_x2b_xq2 = v(y2b) - v(x2b.e)
 let vce_x2b_xqd = v(x2b.e) - v(x2b.t)
 let vce_x2b_xqt = v(x2b.t) - v(x2b.s)
-let vce = vector(16)
-let ic = vector(16)
-let vce[0] = vce_x1a_xq1
-let ic[0] = @q.x1a.xq1.qnpn13g2[ic]
-let vce[1] = vce_x1a_xq2
-let ic[1] = @q.x1a.xq2.qnpn13g2[ic]
-let vce[2] = vce_x1a_xqd
-let ic[2] = @q.x1a.xqd.qnpn13g2[ic]
-let vce[3] = vce_x1a_xqt
-let ic[3] = @q.x1a.xqt.qnpn13g2[ic]
-let vce[4] = vce_x1b_xq1
-let ic[4] = @q.x1b.xq1.qnpn13g2[ic]
-let vce[5] = vce_x1b_xq2
-let ic[5] = @q.x1b.xq2.qnpn13g2[ic]
-let vce[6] = vce_x1b_xqd
-let ic[6] = @q.x1b.xqd.qnpn13g2[ic]
-let vce[7] = vce_x1b_xqt
-let ic[7] = @q.x1b.xqt.qnpn13g2[ic]
-let vce[8] = vce_x2a_xq1
-let ic[8] = @q.x2a.xq1.qnpn13g2[ic]
-let vce[9] = vce_x2a_xq2
-let ic[9] = @q.x2a.xq2.qnpn13g2[ic]
-let vce[10] = vce_x2a_xqd
-let ic[10] = @q.x2a.xqd.qnpn13g2[ic]
-let vce[11] = vce_x2a_xqt
-let ic[11] = @q.x2a.xqt.qnpn13g2[ic]
-let vce[12] = vce_x2b_xq1
-let ic[12] = @q.x2b.xq1.qnpn13g2[ic]
-let vce[13] = vce_x2b_xq2
-let ic[13] = @q.x2b.xq2.qnpn13g2[ic]
-let vce[14] = vce_x2b_xqd
-let ic[14] = @q.x2b.xqd.qnpn13g2[ic]
-let vce[15] = vce_x2b_xqt
-let ic[15] = @q.x2b.xqt.qnpn13g2[ic]
-echo "vce_x1a_xq1 = $&vce_x1a_xq1"
-echo "vce_x1a_xq2 = $&vce_x1a_xq2"
-echo "vce_x1a_xqd = $&vce_x1a_xqd"
-echo "vce_x1a_xqt = $&vce_x1a_xqt"
-echo "vce_x1b_xq1 = $&vce_x1b_xq1"
-echo "vce_x1b_xq2 = $&vce_x1b_xq2"
-echo "vce_x1b_xqd = $&vce_x1b_xqd"
-echo "vce_x1b_xqt = $&vce_x1b_xqt"
-echo "vce_x2a_xq1 = $&vce_x2a_xq1"
-echo "vce_x2a_xq2 = $&vce_x2a_xq2"
-echo "vce_x2a_xqd = $&vce_x2a_xqd"
-echo "vce_x2a_xqt = $&vce_x2a_xqt"
-echo "vce_x2b_xq1 = $&vce_x2b_xq1"
-echo "vce_x2b_xq2 = $&vce_x2b_xq2"
-echo "vce_x2b_xqd = $&vce_x2b_xqd"
-echo "vce_x2b_xqt = $&vce_x2b_xqt"
+let vce_x3a_xqd1 = v(q3a_n) - v(x3a.data)
+let vce_x3a_xqd2 = v(q3a) - v(x3a.data)
+let vce_x3a_xqh1 = v(q3a_n) - v(x3a.hold)
+let vce_x3a_xqh2 = v(q3a) - v(x3a.hold)
+let vce_x3a_xqc1 = v(x3a.data) - v(x3a.t)
+let vce_x3a_xqc2 = v(x3a.hold) - v(x3a.t)
+let vce_x3a_xqt = v(x3a.t) - v(x3a.s)
+let vce_x3b_xqd1 = v(q3b_n) - v(x3b.data)
+let vce_x3b_xqd2 = v(q3b) - v(x3b.data)
+let vce_x3b_xqh1 = v(q3b_n) - v(x3b.hold)
+let vce_x3b_xqh2 = v(q3b) - v(x3b.hold)
+let vce_x3b_xqc1 = v(x3b.data) - v(x3b.t)
+let vce_x3b_xqc2 = v(x3b.hold) - v(x3b.t)
+let vce_x3b_xqt = v(x3b.t) - v(x3b.s)
+let vce_x3c_xqd1 = v(q3c_n) - v(x3c.data)
+let vce_x3c_xqd2 = v(q3c) - v(x3c.data)
+let vce_x3c_xqh1 = v(q3c_n) - v(x3c.hold)
+let vce_x3c_xqh2 = v(q3c) - v(x3c.hold)
+let vce_x3c_xqc1 = v(x3c.data) - v(x3c.t)
+let vce_x3c_xqc2 = v(x3c.hold) - v(x3c.t)
+let vce_x3c_xqt = v(x3c.t) - v(x3c.s)
+let vce_x3d_xqd1 = v(q3d_n) - v(x3d.data)
+let vce_x3d_xqd2 = v(q3d) - v(x3d.data)
+let vce_x3d_xqh1 = v(q3d_n) - v(x3d.hold)
+let vce_x3d_xqh2 = v(q3d) - v(x3d.hold)
+let vce_x3d_xqc1 = v(x3d.data) - v(x3d.t)
+let vce_x3d_xqc2 = v(x3d.hold) - v(x3d.t)
+let vce_x3d_xqt = v(x3d.t) - v(x3d.s)
+let vce_x4a_xqd1 = v(q4a_n) - v(x4a.data)
+let vce_x4a_xqd2 = v(q4a) - v(x4a.data)
+let vce_x4a_xqh1 = v(q4a_n) - v(x4a.hold)
+let vce_x4a_xqh2 = v(q4a) - v(x4a.hold)
+let vce_x4a_xqc1 = v(x4a.data) - v(x4a.t)
+let vce_x4a_xqc2 = v(x4a.hold) - v(x4a.t)
+let vce_x4a_xqt = v(x4a.t) - v(x4a.s)
+let vce_x4b_xqd1 = v(q4b_n) - v(x4b.data)
+let vce_x4b_xqd2 = v(q4b) - v(x4b.data)
+let vce_x4b_xqh1 = v(q4b_n) - v(x4b.hold)
+let vce_x4b_xqh2 = v(q4b) - v(x4b.hold)
+let vce_x4b_xqc1 = v(x4b.data) - v(x4b.t)
+let vce_x4b_xqc2 = v(x4b.hold) - v(x4b.t)
+let vce_x4b_xqt = v(x4b.t) - v(x4b.s)
+let vce_x4c_xqd1 = v(q4c_n) - v(x4c.data)
+let vce_x4c_xqd2 = v(q4c) - v(x4c.data)
+let vce_x4c_xqh1 = v(q4c_n) - v(x4c.hold)
+let vce_x4c_xqh2 = v(q4c) - v(x4c.hold)
+let vce_x4c_xqc1 = v(x4c.data) - v(x4c.t)
+let vce_x4c_xqc2 = v(x4c.hold) - v(x4c.t)
+let vce_x4c_xqt = v(x4c.t) - v(x4c.s)
+let vce_x4d_xqd1 = v(q4d_n) - v(x4d.data)
+let vce_x4d_xqd2 = v(q4d) - v(x4d.data)
+let vce_x4d_xqh1 = v(q4d_n) - v(x4d.hold)
+let vce_x4d_xqh2 = v(q4d) - v(x4d.hold)
+let vce_x4d_xqc1 = v(x4d.data) - v(x4d.t)
+let vce_x4d_xqc2 = v(x4d.hold) - v(x4d.t)
+let vce_x4d_xqt = v(x4d.t) - v(x4d.s)
 
+* instance and device of every HBT
+set hbts = ( )
+set hbts = ( $hbts x1a xq1 x1a xq2 x1a xqd x1a xqt )
+set hbts = ( $hbts x1b xq1 x1b xq2 x1b xqd x1b xqt )
+set hbts = ( $hbts x2a xq1 x2a xq2 x2a xqd x2a xqt )
+set hbts = ( $hbts x2b xq1 x2b xq2 x2b xqd x2b xqt )
+set hbts = ( $hbts x3a xqd1 x3a xqd2 x3a xqh1 x3a xqh2 x3a xqc1 x3a xqc2 x3a xqt )
+set hbts = ( $hbts x3b xqd1 x3b xqd2 x3b xqh1 x3b xqh2 x3b xqc1 x3b xqc2 x3b xqt )
+set hbts = ( $hbts x3c xqd1 x3c xqd2 x3c xqh1 x3c xqh2 x3c xqc1 x3c xqc2 x3c xqt )
+set hbts = ( $hbts x3d xqd1 x3d xqd2 x3d xqh1 x3d xqh2 x3d xqc1 x3d xqc2 x3d xqt )
+set hbts = ( $hbts x4a xqd1 x4a xqd2 x4a xqh1 x4a xqh2 x4a xqc1 x4a xqc2 x4a xqt )
+set hbts = ( $hbts x4b xqd1 x4b xqd2 x4b xqh1 x4b xqh2 x4b xqc1 x4b xqc2 x4b xqt )
+set hbts = ( $hbts x4c xqd1 x4c xqd2 x4c xqh1 x4c xqh2 x4c xqc1 x4c xqc2 x4c xqt )
+set hbts = ( $hbts x4d xqd1 x4d xqd2 x4d xqh1 x4d xqh2 x4d xqc1 x4d xqc2 x4d xqt )
+
+* sort every HBT by its collector current
 * The floor applies to HBTs that carry at least 5% of the 1 mA unit tail.
-* The rest are idle, such as the off side of a pair, and get their own figure.
-let vce_max = vecmax(vce)
+* The rest are idle, such as the off side of a pair or the upper pair of a
+* latch whose clock is off, and get their own figure. An HBT whose VCE or
+* current can't be read keeps its sentinel, which holds back every figure.
+set figures = ( )
+let unread = 0
+let vce_max = -1e3
 let vce_min = 1e3
 let idle_vce_min = 1e3
-let k = 0
-while k < length(vce)
-  if ic[k] >= 0.05e-3
-    if vce[k] < vce_min
-      let vce_min = vce[k]
-    end
+let position = 0
+foreach item $hbts
+  if position = 0
+    set stage = $item
+    let position = 1
   else
-    if vce[k] < idle_vce_min
-      let idle_vce_min = vce[k]
+    let position = 0
+    let vce = 1e30
+    let current = 1e30
+    let vce = vce_{$stage}_{$item}[last]
+    let vce_{$stage}_$item = vce
+    let current = @q.{$stage}.{$item}.qnpn13g2[ic]
+    if vce = 1e30 or current = 1e30
+      let unread = unread + 1
+    end
+    set figures = ( $figures vce_{$stage}_$item )
+    if vce > vce_max
+      let vce_max = vce
+    end
+    if current >= 0.05e-3
+      if vce < vce_min
+        let vce_min = vce
+      end
+    else
+      if vce < idle_vce_min
+        let idle_vce_min = vce
+      end
     end
   end
-  let k = k + 1
 end
 
 * single-ended swing of every output
-let swing = vector(4)
-let swing[0] = v(y1a) - v(y1b)
-let swing[1] = v(y1b_n) - v(y1a_n)
-let swing[2] = v(y2a) - v(y2b)
-let swing[3] = v(y2b_n) - v(y2a_n)
+* A latch output's high level is taken from both states that drive it high
+* and its low level from both that drive it low.
+let swing = vector(20) + 1e30
+let swing[0] = v(y1a)[last] - v(y1b)[last]
+let swing[1] = v(y1b_n)[last] - v(y1a_n)[last]
+let swing[2] = v(y2a)[last] - v(y2b)[last]
+let swing[3] = v(y2b_n)[last] - v(y2a_n)[last]
+let swing[4] = v(q3a)[last] - v(q3b)[last]
+let swing[5] = v(q3a)[last] - v(q3d)[last]
+let swing[6] = v(q3c)[last] - v(q3b)[last]
+let swing[7] = v(q3c)[last] - v(q3d)[last]
+let swing[8] = v(q3b_n)[last] - v(q3a_n)[last]
+let swing[9] = v(q3b_n)[last] - v(q3c_n)[last]
+let swing[10] = v(q3d_n)[last] - v(q3a_n)[last]
+let swing[11] = v(q3d_n)[last] - v(q3c_n)[last]
+let swing[12] = v(q4a)[last] - v(q4b)[last]
+let swing[13] = v(q4a)[last] - v(q4d)[last]
+let swing[14] = v(q4c)[last] - v(q4b)[last]
+let swing[15] = v(q4c)[last] - v(q4d)[last]
+let swing[16] = v(q4b_n)[last] - v(q4a_n)[last]
+let swing[17] = v(q4b_n)[last] - v(q4c_n)[last]
+let swing[18] = v(q4d_n)[last] - v(q4a_n)[last]
+let swing[19] = v(q4d_n)[last] - v(q4c_n)[last]
 let swing_min = vecmin(swing)
 let swing_max = vecmax(swing)
+if swing_max = 1e30
+  let unread = unread + 1
+end
 
-* supply current of each buffer, per unit of tail
-let tail = vector(4)
-let tail[0] = i(vm1a) * 1000
-let tail[1] = i(vm1b) * 1000
-let tail[2] = i(vm2a) * 500
-let tail[3] = i(vm2b) * 500
+* refuse a run that stopped before the write was released
+let released = 1
+let released = v(write)[last] - v(clklow)[last]
+if abs(released) > 1e-6
+  let unread = unread + 1
+end
+
+* supply current of each cell, per unit of tail
+let tail = vector(12) + 1e30
+let tail[0] = i(vm1a)[last] * 1000
+let tail[1] = i(vm1b)[last] * 1000
+let tail[2] = i(vm2a)[last] * 500
+let tail[3] = i(vm2b)[last] * 500
+let tail[4] = i(vm3a)[last] * 1000
+let tail[5] = i(vm3b)[last] * 1000
+let tail[6] = i(vm3c)[last] * 1000
+let tail[7] = i(vm3d)[last] * 1000
+let tail[8] = i(vm4a)[last] * 500
+let tail[9] = i(vm4b)[last] * 500
+let tail[10] = i(vm4c)[last] * 500
+let tail[11] = i(vm4d)[last] * 500
 let tail_min_ma = vecmin(tail)
 let tail_max_ma = vecmax(tail)
+if tail_max_ma = 1e30
+  let unread = unread + 1
+end
 
 * The tail should follow the loads' sheet resistance: divide it by the
 * current that the nominal swing drives through a lone load at this corner.
-let follow = tail / (-i(vprobe) * 1000)
+let follow = tail / (-i(vprobe)[last] * 1000)
 let tail_follow_min = vecmin(follow)
 let tail_follow_max = vecmax(follow)
 
-* base current that VREF feeds, per mA of tail (six units in the bench)
-let vref_ua_per_ma = i(vmref) * 1e6 / (6 * tail_max_ma)
+* base current that VREF feeds, per mA of tail
+* The bench holds 18 units: 6 in the buffers, 4 in the symmetric latches and
+* 8 in the asymmetric ones.
+let vref_ua_per_ma = i(vmref)[last] * 1e6 / (18 * tail_max_ma)
 
-echo "vce_max = $&vce_max"
-echo "vce_min = $&vce_min"
-echo "idle_vce_min = $&idle_vce_min"
-echo "swing_min = $&swing_min"
-echo "swing_max = $&swing_max"
-echo "tail_min_ma = $&tail_min_ma"
-echo "tail_max_ma = $&tail_max_ma"
-echo "tail_follow_min = $&tail_follow_min"
-echo "tail_follow_max = $&tail_follow_max"
-echo "vref_ua_per_ma = $&vref_ua_per_ma"
+* print every HBT, then the figures
+if unread = 0
+  foreach figure $figures
+    let value = $figure
+    echo "$figure = $&value"
+  end
+  echo "vce_max = $&vce_max"
+  echo "vce_min = $&vce_min"
+  echo "idle_vce_min = $&idle_vce_min"
+  echo "swing_min = $&swing_min"
+  echo "swing_max = $&swing_max"
+  echo "tail_min_ma = $&tail_min_ma"
+  echo "tail_max_ma = $&tail_max_ma"
+  echo "tail_follow_min = $&tail_follow_min"
+  echo "tail_follow_max = $&tail_follow_max"
+  echo "vref_ua_per_ma = $&vref_ua_per_ma"
+else
+  echo "headroom: no figures, $&unread readings failed"
+end
 .endc
 .end

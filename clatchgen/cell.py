@@ -1,23 +1,20 @@
-# CML cell layout
+# Current-mode cell layout
 
 import math
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import gdstk
+import klayout.db as kdb
 
-from . import devices
+from . import devices, place, route
 from .devices import DeviceError, box, nm
-from .place import find_roles, order_pair
 
-
-# Wiring allowances in nm. They are room for the generator's own wiring,
-# not rule values, which all come from the rule table.
-SIGNAL_WIDTH = 400      # base and bias stubs
-TOP_ZONE = 820          # above TRANS, for the diode's and the tail's via arrays
-ROW_CLEARANCE = 600     # between the VREF rail and the HBT row's substrate ties
-LOAD_LANDING = 600      # Metal1 above a load's upper head, for the VCC via array
-JUNCTION_SPACE = 1500   # between the pair emitters' junction and the first collector
+# Room for the generator's own wiring, in nm. These are allowances, not rule
+# values, which all come from the rule table.
+ROUTE_ROOM = 2400       # between the HBT row's ties and the ring's top side, when no resistor stands there
+VREF_ROOM = 600         # between the VREF rail and the HBT row's substrate ties
+SPREAD_STEPS = 4        # widenings of the gaps between devices tried before a net is given up
+RAIL_REACH = 20000       # stretch of rail either side of a resistor head that its strap may land on
 
 
 class LayoutError(ValueError):
@@ -54,449 +51,733 @@ def snap_up(value, step):
     return -(-value // step) * step
 
 
-def build(subckt, rules, template):
-    """Lay out a CML stage: loads, pair, stack diode, tail and tail resistor.
+@dataclass
+class Resistor:
+    device: object
+    cell: gdstk.Cell
+    heads: list             # bottom and top head boxes on Metal1, cell coordinates
+    landings: list          # Metal1 beyond each head that holds its via array, or None
+    width: int
+    length: int
+    low: int                # lowest and highest y of the cell's drawing
+    high: int
+    x: int = 0
+    y: int = 0
+    band: str = "upper"     # upper, lower or side
+    landing: int = 0        # height of Metal1 that holds a head's via array
+    ends: list = None       # nets of the lower and upper heads
 
-    Every refusal names the netlist file and line, the device and, where
-    there is one, the remedy.
-    """
-    def refuse(device, problem, remedy=""):
-        place = (f"{subckt.path}:{device.line}: {device.name}" if device
-                 else f"{subckt.path}:{subckt.line}: {subckt.name}")
-        raise LayoutError(f"{place}: {problem}" + (f"; {remedy}" if remedy else ""))
 
-    @contextmanager
-    def blame(device, remedy="", context=""):
+class Builder:
+    """One cell, drawn in named steps: roles, device cells, the HBT row, the
+    resistors, the outline, rails and guard, routing, pins and labels."""
+
+    def __init__(self, subckt, rules, template):
+        self.subckt = subckt
+        self.rules = rules
+        self.template = template
+        self.layer = rules.layer
+        self.grid = nm(rules.grid)
+        self.sizing = Sizing(template)
+        self.unit = template["bias"]["unit_tail_ma"]
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = gdstk.Cell(subckt.name)
+        self.library.add(self.top)
+        self.pins = {}
+        self.fixed = []             # (layer index, rect, net) of metal drawn before routing
+
+        # signal wires and via pads: a via with its endcaps, and the least Metal1 area
+        self.narrow = snap_up(max(self.value("Mn_a"), self.value("V1_a") + 2 * self.value("V1_c1"),
+                                  math.ceil(math.sqrt(rules.value("M1_d")) * 1000)), 2 * self.grid)
+
+    # messages
+    def refuse(self, device, problem, remedy=""):
+        where = (f"{self.subckt.path}:{device.line}: {device.name}" if device
+                 else f"{self.subckt.path}:{self.subckt.line}: {self.subckt.name}")
+        raise LayoutError(f"{where}: {problem}" + (f"; {remedy}" if remedy else ""))
+
+    def value(self, key):
+        return nm(self.rules.value(key))
+
+    def build(self):
+        self.find_roles()
+        self.make_device_cells()
+        self.make_resistor_cells()
+
+        # Try the odd single at the centre of the row, then at an end, and
+        # widen the gaps between devices step by step until every net routes.
+        trials = [(spread, centre) for spread in range(SPREAD_STEPS + 1) for centre in (True, False)]
+        for spread, centre in trials:
+            try:
+                self.find_roles(centre)
+                self.attempt(spread)
+                break
+            except route.RouteError as error:
+                if (spread, centre) == trials[-1]:
+                    self.refuse(None, f"cannot route: {error}", "the generator widened the gaps between devices "
+                                f"{SPREAD_STEPS} times; give it fewer nets to cross, or a larger site.height")
+                self.reset()
+        return Drawn(self.subckt.name, self.width, self.height, self.library, self.pins)
+
+    def reset(self):
+        self.top = gdstk.Cell(self.subckt.name)
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.library.add(self.top)
+        for cell in list(self.device_cells.values()) + [resistor.cell for resistor in self.resistors]:
+            self.library.add(cell)
+        self.pins = {}
+        self.fixed = []
+
+    def attempt(self, spread):
+        self.place_row(spread)
+        self.place_resistors()
+        self.plan_outline()
+        self.draw_rails_and_tie()
+        self.draw_guard_ring()
+        self.draw_devices()
+        self.route_nets()
+        self.draw_outline_and_labels()
+
+    # roles
+    def find_roles(self, centre_single=True):
         try:
-            yield
+            self.plan = place.plan(self.subckt, self.unit, centre_single)
+        except place.PlaceError as error:
+            raise LayoutError(str(error)) from None
+        self.hbts = self.plan.row
+        if not self.hbts:
+            self.refuse(None, "holds no npn13G2; the generator draws current-mode stages of HBTs")
+
+    def make_device_cells(self):
+        self.device_cells = {}
+        for device in self.hbts:
+            nx = device.params["Nx"]
+            if nx not in self.device_cells:
+                try:
+                    self.device_cells[nx] = devices.npn13g2(self.rules, nx)
+                except DeviceError as error:
+                    self.refuse(device, str(error))
+                self.library.add(self.device_cells[nx])
+
+    def make_resistor_cells(self):
+        self.resistors = []
+        for device in self.plan.lower + self.plan.upper:
+            role = self.plan.roles[device.name]
+            current = role.current_ma
+            width, length = devices.resistor_width_length(device.kind, device.params)
+            carried = (f"it carries {current:g} mA ({current * self.sizing.factor:g} mA with the corner spread and the "
+                       "125 C derating); ") if current else ""
+            needed = self.sizing.cuts(current, "Cont") if current else 1
+            try:
+                cell, heads = devices.resistor(self.rules, device.kind, width, length,
+                                               f"{self.subckt.name}_{device.name}", needed=needed)
+            except DeviceError as error:
+                self.refuse(device, f"{carried}{error}")
+            least = self.sizing.width(current, device.kind)
+            if current and width < least:
+                self.refuse(device, f"{carried}w={width / 1000:g}u is under the {least / 1000:g} um that "
+                            f"{self.sizing.budget[device.kind + '_ma_per_um']:g} mA per um of {device.kind} body "
+                            "allows", f"make w at least {least / 1000:g}u")
+
+            (_, low), (_, high) = cell.bounding_box()
+
+            # a head that carries current gets Metal1 for its via array
+            landing = 0
+            if current:
+                landing = route.Router.array_width(self.cut_rule(0), self.sizing.cuts(current, "Via1"))
+                landing = snap_up(max(0, landing - (heads[0][3] - heads[0][1])), self.grid)
+            self.library.add(cell)
+            ends = [device.nets["p"], device.nets["n"]]
+            if ends[0] == "VCC" or ends[1] == "VEE":
+                ends.reverse()
+            self.resistors.append(Resistor(device, cell, heads, [None, None], width, length, nm(low), nm(high),
+                                           band="lower" if device in self.plan.lower else "upper", landing=landing,
+                                           ends=ends))
+
+    def choose_landings(self, resistor, inward):
+        """Metal1 beyond each head that a via array will land on: none on VEE,
+        which drops to the rail, nor under a load, which its collector's Metal1
+        reaches; over the body when INWARD and both fit there, else beyond the head."""
+        bottom, top = resistor.heads
+        fits = 2 * resistor.landing + self.value("M1_e") <= resistor.length
+        landings = []
+        for index, net in enumerate(resistor.ends):
+            if not resistor.landing or net == "VEE" or (resistor.band == "upper" and index == 0
+                                                         and net not in place.RAILS):
+                landings.append(None)
+            elif inward and fits:
+                landings.append((0, bottom[3], resistor.width, bottom[3] + resistor.landing) if index == 0 else
+                                (0, top[1] - resistor.landing, resistor.width, top[1]))
+            else:
+                landings.append((0, bottom[1] - resistor.landing, resistor.width, bottom[1]) if index == 0 else
+                                (0, top[3], resistor.width, top[3] + resistor.landing))
+        resistor.landings = landings
+
+    def cut_rule(self, index):
+        if index == 0:
+            return route.CutRule(self.value("V1_a"), self.value("V1_b1"), self.value("V1_c"), self.value("V1_c1"))
+        return route.CutRule(self.value("Vn_a"), self.value("Vn_b1"), self.value("Vn_c"), self.value("Vn_c1"))
+
+    # the HBT row
+    def place_row(self, spread):
+        """X of every device origin, left to right, with shared substrate ties
+        between neighbours; SPREAD parts them by whole steps for routing room."""
+        terminals = devices.npn13g2_terminals(1)
+        tie = terminals["tie"]
+        pitch_base = -2 * tie[0] - terminals["tie_width"]
+        parted = 2 * (terminals["psd"][2] - tie[2]) + terminals["tie_width"] + self.value("pSD_b")
+        gap = 0 if spread == 0 else snap_up(parted + (spread - 1) * 2 * nm(self.template["pins"]["pitch"]), self.grid)
+        self.xs = []
+        x = 0
+        for index, device in enumerate(self.hbts):
+            if index:
+                x += devices.NPN_STEP * (self.hbts[index - 1].params["Nx"] - 1) + pitch_base + gap
+            self.xs.append(x)
+        self.centres = [x + devices.NPN_STEP * (device.params["Nx"] - 1) // 2 for x, device in zip(self.xs, self.hbts)]
+        axis = self.plan.axis
+        if axis == int(axis):
+            self.axis_x = self.centres[int(axis)]
+        else:
+            self.axis_x = (self.centres[int(axis)] + self.centres[int(axis) + 1]) // 2
+        self.row_left = self.xs[0] + tie[0]
+        self.row_right = self.xs[-1] + devices.NPN_STEP * (self.hbts[-1].params["Nx"] - 1) - tie[0]
+
+    def anchor_x(self, resistor):
+        names = self.plan.anchors.get(resistor.device.name, [])
+        carrying = [name for name in names if self.terminal_of(name, resistor.device) in ("c", "e")] or names
+        if not carrying:
+            return self.axis_x
+        xs = [self.centres[[device.name for device in self.hbts].index(name)] for name in carrying]
+        return sum(xs) // len(xs)
+
+    def terminal_of(self, hbt_name, resistor_device):
+        hbt = next(device for device in self.hbts if device.name == hbt_name)
+        ends = {resistor_device.nets["p"], resistor_device.nets["n"]}
+        for terminal in ("c", "e", "b"):
+            if hbt.nets[terminal] in ends:
+                return terminal
+        return ""
+
+    # resistors
+    def place_resistors(self):
+        """Resistors with an end on VEE stand under their HBT on the tie row,
+        or beside the guard ring where the row would rise too far; the rest
+        stand over their HBTs inside the ring."""
+        height = nm(self.template["site"]["height"])
+        self.height = height
+        rails = self.template["rails"]
+        self.half_rail = nm(rails["VEE"]["width"]) // 2
+        self.rail_low = height - nm(rails["VCC"]["width"]) // 2
+        self.vref_low = nm(rails["VREF"]["center"] - rails["VREF"]["width"] / 2)
+        self.vref_high = nm(rails["VREF"]["center"] + rails["VREF"]["width"] / 2)
+        self.m1_space = self.value("M1_e")
+        self.ring = nm(self.template["guard"]["ring_width"])
+        terminals = devices.npn13g2_terminals(1)
+        psd, trans = terminals["psd"], terminals["trans"]
+        tie_enclosure = self.value("npnG2_c")
+        extb_space = self.value("EXTB_c")
+        clearance = max(extb_space, self.value("pSD_b"))
+        poly_to_trans = self.value("npnG2_d1")
+        self.resistor_gap = snap_up(tie_enclosure + extb_space + max(self.value("Rppd_b"), self.value("Sal_c")),
+                                    self.grid)
+        floor = self.half_rail - tie_enclosure + self.resistor_gap
+        least_row = snap_up(self.vref_high + 2 * self.value("Mn_e") + VREF_ROOM, self.grid) - psd[1]
+
+        def metal(resistor):
+            # lowest and highest Metal1 of a resistor's heads and landings
+            shapes = list(resistor.heads) + [landing for landing in resistor.landings if landing]
+            return min(shape[1] for shape in shapes), max(shape[3] for shape in shapes)
+
+        def row_y(lower):
+            # the row stands above every lower resistor, with their implants
+            # clear of its ties and their Metal1 a space under the base stubs
+            y = least_row
+            for resistor in lower:
+                base = floor - resistor.heads[0][1]
+                y = max(y, base + resistor.high + clearance - psd[1],
+                        base + resistor.heads[1][3] + poly_to_trans - trans[1],
+                        base + metal(resistor)[1] + self.m1_space + self.narrow - trans[1])
+            return snap_up(y, self.grid)
+
+        def upper_top(y_device):
+            # the ring's top side stands over the highest upper resistor and its landing
+            top = y_device + terminals["tie"][3] + ROUTE_ROOM
+            placed = []
+            for resistor in self.upper:
+                low, high = metal(resistor)
+                y = max(y_device + psd[3] + clearance - resistor.low,
+                        y_device + trans[3] + poly_to_trans - resistor.heads[0][1],
+                        y_device + trans[3] + self.m1_space - low)
+                top = max(top, y + resistor.high + extb_space + tie_enclosure, y + high + self.m1_space)
+                placed.append(y)
+            return top, placed
+
+        # Landings of lower resistors lie over their bodies to keep the row
+        # low. Those of upper resistors lie beyond their heads, off the body,
+        # unless the guard ring then will not fit under the VCC rail.
+        for resistor in self.resistors:
+            resistor.band = "lower" if resistor.device in self.plan.lower else "upper"
+            self.choose_landings(resistor, inward=resistor.band == "lower")
+        self.upper = [resistor for resistor in self.resistors if resistor.band == "upper"]
+        lower = [resistor for resistor in self.resistors if resistor.band == "lower"]
+        sides = []
+        limit = self.rail_low - self.m1_space - self.ring
+        if upper_top(row_y(lower))[0] > limit:
+            for resistor in self.upper:
+                self.choose_landings(resistor, inward=True)
+        while True:
+            y_device = row_y(lower)
+            ring_top, upper_ys = upper_top(y_device)
+            if ring_top <= limit or not lower:
+                break
+            tallest = max(lower, key=lambda resistor: resistor.high - resistor.low)
+            lower.remove(tallest)
+            sides.append(tallest)
+        if ring_top > limit:
+            resistor = max(self.upper, key=lambda item: item.high - item.low, default=None)
+            problem = (f"the HBT row and the resistors over it need the guard ring's top side at "
+                       f"{ring_top / 1000:g} um, past {limit / 1000:g} um, a Metal1 space under the VCC rail")
+            excess = ring_top - limit
+
+            # a row that stands too high on its own is the template's doing
+            bare = y_device + terminals["tie"][3] + ROUTE_ROOM
+            if resistor is None or excess >= resistor.length or bare > limit:
+                self.refuse(None, problem, "lower rails.VREF.center or raise site.height in the template")
+            self.refuse(resistor.device, problem, f"make l at most {(resistor.length - excess) / 1000:g}u "
+                        "(narrower to keep the resistance), or raise site.height in the template")
+        self.y_device = y_device
+        self.ring_top = snap_up(ring_top, self.grid)
+
+        # stand each resistor over or under its HBTs, then part neighbours
+        for resistor, y in zip(self.upper, upper_ys):
+            resistor.y = snap_up(y, self.grid)
+        for resistor in lower:
+            resistor.band = "lower"
+            resistor.y = floor - resistor.heads[0][1]
+        for resistor in sides:
+            resistor.band = "side"
+            resistor.y = floor - resistor.heads[0][1]
+            if resistor.y + resistor.heads[1][3] > self.rail_low - self.m1_space:
+                self.refuse(resistor.device, f"l={resistor.length / 1000:g}u reaches past the VCC rail beside the "
+                            "guard ring", "make it shorter and narrower to keep the resistance")
+        for group in (self.upper, lower):
+            self.spread_apart(group)
+        self.sides = sides
+
+    def spread_apart(self, group):
+        """Centre each resistor on its anchor and push overlapping ones apart,
+        symmetrically about the axis."""
+        if not group:
+            return
+        for resistor in group:
+            resistor.x = (self.anchor_x(resistor) - resistor.width // 2) // self.grid * self.grid
+        group.sort(key=lambda resistor: resistor.x)
+        clearance = max(devices.resistor_clearance(self.rules, resistor.device.kind) for resistor in group)
+        for _ in range(len(group)):
+            moved = False
+            for left, right in zip(group, group[1:]):
+                short = left.x + left.width + clearance - right.x
+                if short > 0:
+                    half = snap_up(short // 2, self.grid)
+                    left.x -= half
+                    right.x += short - half
+                    moved = True
+            if not moved:
+                break
+
+    # outline
+    def plan_outline(self):
+        """Ring around the row and the resistors inside it, side resistors
+        beyond it, and a width of an odd number of pitches centred on the axis."""
+        margin = snap_up(self.value("EXTB_c") + self.value("Rppd_b"), self.grid)
+        inner = [resistor for resistor in self.resistors if resistor.band in ("upper", "lower")]
+        left = min([self.row_left] + [resistor.x - self.resistor_gap for resistor in inner])
+        right = max([self.row_right] + [resistor.x + resistor.width + self.resistor_gap for resistor in inner])
+        self.ring_left = left - self.ring
+        self.ring_right = right + self.ring
+        leftmost, rightmost = self.ring_left - margin, self.ring_right + margin
+        for index, resistor in enumerate(self.sides):
+            if index % 2 == 0:
+                resistor.x = rightmost + self.resistor_gap
+                rightmost = resistor.x + resistor.width + margin
+            else:
+                resistor.x = leftmost - self.resistor_gap - resistor.width
+                leftmost = resistor.x - margin
+
+        # centre the cell on the mirror axis, an odd number of pin pitches
+        # wide, and wide enough that its tails stay within the rails' current per um of row
+        site_width = nm(self.template["site"]["width"])
+        drawn = sum(role.current_ma for role in self.plan.roles.values() if role.kind == "tail")
+        least = math.ceil(drawn / self.template["power"]["row_current"] * 1000)
+        half = max(self.axis_x - leftmost, rightmost - self.axis_x, least // 2) + self.grid
+        width = snap_up(2 * half, site_width)
+        if width // site_width % 2 == 0:
+            width += site_width
+        shift = (width // 2 - self.axis_x) // self.grid * self.grid
+        self.width = width
+        self.xs = [x + shift for x in self.xs]
+        self.centres = [x + shift for x in self.centres]
+        self.axis_x += shift
+        self.ring_left += shift
+        self.ring_right += shift
+        for resistor in self.resistors:
+            resistor.x += shift
+
+    # rails, tie row and guard ring
+    def draw_rails_and_tie(self):
+        rails = self.template["rails"]
+        width, height = self.width, self.height
+        vcc_half = nm(rails["VCC"]["width"]) // 2
+        for net, rect in (("VEE", (0, -self.half_rail, width, self.half_rail)),
+                          ("VCC", (0, height - vcc_half, width, height + vcc_half)),
+                          ("VREF", (0, self.vref_low, width, self.vref_high))):
+            layer_name = rails[net]["layer"]
+            box(self.top, self.layer(f"{layer_name}.drawing"), *rect)
+            self.pin(net, layer_name, rect)
+            self.fixed.append((route.LAYERS.index(layer_name), rect, net))
+        tie_enclosure = self.value("npnG2_c")
+        tie_inset = max(tie_enclosure, snap_up(self.value("Act_b") // 2, self.grid))
+        self.activ_tie = (tie_inset, tie_enclosure, width - tie_inset, self.half_rail - tie_enclosure)
+        box(self.top, self.layer("Activ.drawing"), *self.activ_tie)
+        box(self.top, self.layer("pSD.drawing"), 0, 0, width, self.half_rail)
+        try:
+            devices.cut_array(self.top, self.rules, "Cont", *self.activ_tie, self.value("Cnt_c"),
+                              where="the substrate tie under VEE")
         except DeviceError as error:
-            refuse(device, f"{context}{error}", remedy)
+            self.refuse(None, str(error), "widen rails.VEE.width in the template")
 
-    roles = find_roles(subckt)
-    pair, loads = order_pair(roles, subckt.ports)
-    diode, tail = roles.diodes[0], roles.tails[0]
-    degeneration = roles.degeneration[0]
-    sizing = Sizing(template)
-    unit = template["bias"]["unit_tail_ma"]
-    tail_ma = unit * tail.params["Nx"]
-    layer = rules.layer
-    grid = nm(rules.grid)
+    def draw_guard_ring(self):
+        """Left, right and top sides of contacted ptap1 under Metal1, joined to
+        the tie row, with cuts from end to end."""
+        ring, layer = self.ring, self.layer
+        tie_enclosure = self.value("npnG2_c")
+        top = self.ring_top
+        sides = [(self.ring_left, self.activ_tie[3], self.ring_left + ring, top + ring),
+                 (self.ring_right - ring, self.activ_tie[3], self.ring_right, top + ring),
+                 (self.ring_left, top, self.ring_right, top + ring)]
+        for x1, y1, x2, y2 in sides:
+            box(self.top, layer("Activ.drawing"), x1, y1, x2, y2)
+            box(self.top, layer("pSD.drawing"), x1 - tie_enclosure, y1 - tie_enclosure, x2 + tie_enclosure,
+                y2 + tie_enclosure)
+            box(self.top, layer("Metal1.drawing"), x1, y1, x2, y2)
+            self.fixed.append((0, (x1, y1, x2, y2), "VEE"))
 
-    site = template["site"]
-    height = nm(site["height"])
-    site_width = nm(site["width"])
-    rails = template["rails"]
-    half_rail = nm(rails["VEE"]["width"]) // 2
-    vcc_half = nm(rails["VCC"]["width"]) // 2
-    pin_layer = template["pins"]["layer"]
-    m1_space = nm(rules.value("M1_e"))
-    mn_space = nm(rules.value("Mn_e"))
-    v1_end = nm(rules.value("V1_c1"))
-    vn_end = nm(rules.value("Vn_c1"))
+        # fill every side with cuts: one in each top corner, the lowest a cut
+        # space above the tie row's cuts, the rest spread at no less than the least pitch
+        enclosure = self.value("Cnt_c")
+        cut = self.value("Cnt_a")
+        cut_pitch = cut + self.value("Cnt_b")
+        grid = self.grid
+        inset = (ring - cut) // 2 // grid * grid
+        if inset < enclosure:
+            self.refuse(None, f"the guard ring is {ring / 1000:g} um wide and holds no Cont with its enclosure",
+                        "widen guard.ring_width in the template")
+        corner_y = top + inset
+        lowest = self.activ_tie[3] - enclosure + self.value("Cnt_b")
+        columns = (self.ring_left + inset, self.ring_right - ring + inset)
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    top = gdstk.Cell(subckt.name)
-    library.add(top)
-    pins = {}
+        def spread(start, end):
+            span = (end - start) // grid
+            intervals = span // (cut_pitch // grid)
+            if intervals < 1:
+                self.refuse(None, f"a guard ring run of {(end - start) / 1000:g} um holds fewer than two cuts",
+                            "raise site.height or widen the cell")
+            step, longer = divmod(span, intervals)
+            positions = [start]
+            for index in range(intervals):
+                positions.append(positions[-1] + (step + (1 if index < longer else 0)) * grid)
+            return positions
 
-    def pin(net, layer_name, rect):
-        pins.setdefault(net, []).append((layer_name, rect))
+        for x in columns:
+            for y in spread(lowest, corner_y):
+                box(self.top, layer("Cont.drawing"), x, y, x + cut, y + cut)
+        for x in spread(*columns)[1:-1]:
+            box(self.top, layer("Cont.drawing"), x, corner_y, x + cut, corner_y + cut)
 
-    # device cells, one per Nx
-    device_cells = {}
-    for device in (diode, *pair, tail):
-        nx = device.params["Nx"]
-        if nx not in device_cells:
-            with blame(device):
-                device_cells[nx] = devices.npn13g2(rules, nx)
-            library.add(device_cells[nx])
+    # devices
+    def draw_devices(self):
+        """Place the HBTs and resistors and record their metal for the router."""
+        self.terminals = {}             # net -> list of route.Terminal
+        self.trans_boxes = []
+        self.device_metal = []
+        y = self.y_device
+        for device, x in zip(self.hbts, self.xs):
+            nx = device.params["Nx"]
+            self.top.add(gdstk.Reference(self.device_cells[nx], (x / 1000, y / 1000)))
+            spots = devices.npn13g2_terminals(nx)
 
-    # place the HBT row: diode, pair, tail, with shared substrate ties
-    row = [diode, pair[0], pair[1], tail]
-    stretch = [devices.NPN_STEP * (device.params["Nx"] - 1) for device in row]
-    terminals = [devices.npn13g2_terminals(device.params["Nx"]) for device in row]
-    tie = terminals[0]["tie"]
-    pitch_base = -2 * tie[0] - terminals[0]["tie_width"]
-    guard = template["guard"]
-    ring = nm(guard["ring_width"])
-    margin = snap_up(nm(rules.value("EXTB_c")) + nm(rules.value("Rppd_b")), grid)
+            def at(rect):
+                return (x + rect[0], y + rect[1], x + rect[2], y + rect[3])
 
-    # widths of the tail current path
-    m1_wide = sizing.width(tail_ma, "Metal1")
-    m2_wide = sizing.width(tail_ma, "Metal2")
-    m3_wide = sizing.width(tail_ma, "Metal3")
-    via_needed = sizing.cuts(tail_ma, "Via1")
+            carries = self.plan.roles[device.name].current_ma > 0
+            nets = device.nets
+            emitter_block = at(spots["E"])
+            inside = [(0, at(spots["C"]), nets["c"]), (0, at(spots["B"]), nets["b"]), (1, emitter_block, nets["e"])]
+            for finger in range(nx):
+                dx = devices.NPN_STEP * finger
+                inside.append((0, at((dx - 350, -785, dx + 350, 770)), nets["e"]))
+            self.fixed += inside
+            self.device_metal += inside
 
-    def collector_stub(collector):
-        # Metal1 above a collector bar, as wide as the bar or the tail current asks
-        centre = (collector[0] + collector[2]) // 2
-        width = max(m1_wide, collector[2] - collector[0])
-        return centre - width // 2, centre + width // 2
+            # other nets keep their Metal1 out of TRANS
+            trans = at(spots["trans"])
+            self.trans_boxes.append(trans)
+            self.fixed.append((0, trans, frozenset(nets[key] for key in ("c", "b", "e"))))
+            self.terminal(nets["c"], f"{device.name}.c", [(0, at(spots["C"]))], carries, via_from=(1,))
 
-    # The M1 junction that carries the tail current from the pair emitters up
-    # to the diode's collector is as wide as the budget asks. It keeps
-    # JUNCTION_SPACE from the first pair transistor, whose collector is an
-    # output, so the gap between the diode and the pair widens to suit.
-    junction_left = terminals[0]["E"][2] + mn_space
-    junction_right = junction_left + m1_wide
-    first_metal = min(collector_stub(terminals[1]["C"])[0], terminals[1]["B"][0])
-    extra = snap_up(max(0, junction_right + JUNCTION_SPACE - (stretch[0] + pitch_base + first_metal)), grid)
+            # The base leaves TRANS on a narrow Metal1 stub drawn now, so that
+            # no wide net of the device's own, routed first, shuts it in.
+            base = at(spots["B"])
+            middle = (base[0] + base[2]) // 2 // self.grid * self.grid
+            half = self.narrow // 2
+            stub = (middle - half, trans[1] - self.narrow, middle + half, base[1])
+            box(self.top, self.layer("Metal1.drawing"), *stub)
+            self.fixed.append((0, stub, nets["b"]))
+            base_carries = carries and nets["b"] == nets["c"]
+            self.terminal(nets["b"], f"{device.name}.b", [(0, base), (0, stub)], base_carries, via_from=(1,))
+            self.terminal(nets["e"], f"{device.name}.e", [(1, emitter_block)], carries, via_from=(2,))
 
-    # keep parted ties a pSD space apart
-    parted = 2 * (terminals[0]["psd"][2] - tie[2]) + terminals[0]["tie_width"] + nm(rules.value("pSD_b"))
-    if 0 < extra < parted:
-        extra = parted
+        for resistor in self.resistors:
+            self.top.add(gdstk.Reference(resistor.cell, (resistor.x / 1000, resistor.y / 1000)))
+            carries = self.plan.roles[resistor.device.name].current_ma > 0
+            for index, (net, head) in enumerate(zip(resistor.ends, resistor.heads)):
+                shapes = [head] + ([resistor.landings[index]] if resistor.landings[index] else [])
+                placed = [(0, (resistor.x + r[0], resistor.y + r[1], resistor.x + r[2], resistor.y + r[3]))
+                          for r in shapes]
+                for _, rect in placed:
+                    self.fixed.append((0, rect, net))
+                if resistor.landings[index]:
+                    box(self.top, self.layer("Metal1.drawing"), *placed[1][1])
 
-    # x positions of the device origins, left to right
-    xs = []
-    x = 0
-    for index, device in enumerate(row):
-        if index:
-            x += stretch[index - 1] + pitch_base + (extra if index == 1 else 0)
-        xs.append(x)
-    left_tie = xs[0] + tie[0]
-    right_tie = xs[-1] + stretch[-1] - tie[0]
-    ring_left = left_tie - ring
-    ring_right = right_tie + ring
+                # a lower head on VEE drops straight onto the rail
+                if net == "VEE":
+                    drop = (placed[0][1][0], 0, placed[0][1][2], placed[0][1][3])
+                    box(self.top, self.layer("Metal1.drawing"), *drop)
+                    self.fixed.append((0, drop, "VEE"))
+                    continue
+                self.terminal(net, f"{resistor.device.name} {('lower', 'upper')[index]} head", placed, carries,
+                              via_from=(1,))
 
-    # resistor sizes from the schematic
-    def resistor_cell(device, current_ma):
-        width, length = devices.resistor_width_length(device.kind, device.params)
-        carried = (f"it carries {current_ma:g} mA ({current_ma * sizing.factor:g} mA with the corner spread and the "
-                   "125 C derating); ")
-        with blame(device, context=carried):
-            cell, heads = devices.resistor(rules, device.kind, width, length, f"{subckt.name}_{device.name}",
-                                           needed=sizing.cuts(current_ma, "Cont"))
-        least = sizing.width(current_ma, device.kind)
-        if width < least:
-            refuse(device, f"{carried}w={width / 1000:g}u is under the {least / 1000:g} um that "
-                   f"{sizing.budget[device.kind + '_ma_per_um']:g} mA per um of {device.kind} body allows",
-                   f"make w at least {least / 1000:g}u")
-        library.add(cell)
-        return cell, heads, width, length
+    def terminal(self, net, name, shapes, carries, via_from=(0, 1, 2)):
+        self.terminals.setdefault(net, []).append(route.Terminal(name, shapes, carries, via_from))
 
-    load_cells = [resistor_cell(load, tail_ma) for load in loads]
+    # routing
+    def route_nets(self):
+        spaces = (self.value("M1_e"), self.value("Mn_e"), self.value("Mn_e"))
+        pitch = nm(self.template["pins"]["pitch"]) // 2
+        router = route.Router((0, 0, self.width, self.height), pitch, spaces, self.narrow,
+                              [self.cut_rule(0), self.cut_rule(1)], self.sizing, self.grid)
+        self.router = router
+        for layer, rect, net in self.fixed:
+            router.add_obstacle(layer, rect, net)
+        rails = place.RAILS
+        rail_shapes = {net: [(layer, rect) for layer, rect, owner in self.fixed if owner == net and
+                             rect[2] - rect[0] == self.width] for net in rails}
 
-    # Each load stands over its own collector, so the pair's collector pitch
-    # bounds how wide the two loads can be.
-    centres = [sum(terminals[index]["C"][0::2]) // 2 + xs[index] for index in (1, 2)]
-    apart = centres[1] - centres[0]
-    clearance = max(devices.resistor_clearance(rules, load.kind) for load in loads)
-    gap = apart - (load_cells[0][2] + load_cells[1][2]) // 2
-    if gap < clearance:
-        widest = apart - clearance
-        refuse(loads[1], f"the loads stand over the pair's collectors {apart / 1000:g} um apart, "
-               f"so loads of w={load_cells[0][2] / 1000:g}u and w={load_cells[1][2] / 1000:g}u leave "
-               f"{gap / 1000:g} um between them where the kit's rules need {clearance / 1000:g} um",
-               f"keep both loads at most {widest / 1000:g} um wide, or give the pair a larger Nx to spread its "
-               "collectors")
-    degeneration_cell = resistor_cell(degeneration, tail_ma)
+        # Current-carrying nets first, the short straps from resistor heads to
+        # the rails before all, each strap as a net of its own.
+        nets = []
+        signals = []
+        for net, terminals in self.terminals.items():
+            if net in rails:
+                for terminal in terminals:
+                    current = self.terminal_current(net, terminal)
 
-    # cell outline: the tail resistor right of the ring, the pair's centre on
-    # the cell's centre line, and an odd number of pitches across, so that
-    # the pin tracks lie half a pitch either side of that line
-    resistor_gap = snap_up(nm(rules.value("npnG2_c")) + nm(rules.value("EXTB_c"))
-                           + max(nm(rules.value("Rppd_b")), nm(rules.value("Sal_c"))), grid)
-    re_width = degeneration_cell[2]
-    re_x = ring_right + resistor_gap
-    load_xs = [(centre - cell[2] // 2) // grid * grid for centre, cell in zip(centres, load_cells)]
-    leftmost = min(ring_left, load_xs[0]) - margin
-    rightmost = max(ring_right, load_xs[1] + load_cells[1][2], re_x + re_width) + margin
-    double_centre = centres[0] + centres[1]
-    half = max(double_centre - 2 * leftmost, 2 * rightmost - double_centre) // 2 + grid
-    width = snap_up(2 * half, site_width)
-    if width // site_width % 2 == 0:
-        width += site_width
-    shift = (width - double_centre) // 2 // grid * grid
-    xs = [x + shift for x in xs]
-    ring_left += shift
-    ring_right += shift
-    re_x += shift
-    load_xs = [x + shift for x in load_xs]
+                    # only the stretch of rail near the terminal, to keep the search small
+                    left = min(rect[0] for _, rect in terminal.shapes) - RAIL_REACH
+                    right = max(rect[2] for _, rect in terminal.shapes) + RAIL_REACH
+                    near = [(layer, (max(rect[0], left), rect[1], min(rect[2], right), rect[3]))
+                            for layer, rect in rail_shapes[net]]
+                    rail = route.Terminal(f"{net} rail", near, True)
+                    entry = route.Net(net, [rail, terminal], current)
+                    (nets if current else signals).append(entry)
+                continue
+            current = self.plan.net_current.get(net, 0.0)
+            carrying = [terminal for terminal in terminals if terminal.carries]
+            if current and len(carrying) > 1:
+                nets.append(route.Net(net, carrying, current))
+        nets.sort(key=lambda net: (net.name not in rails, -net.current_ma, net.name))
+        for net in nets:
+            router.route_net(net)
+        self.place_pins(router)
+        for net, terminals in self.terminals.items():
+            if net in rails:
+                continue
+            drawn = router.routed.wires.get(net, [])
+            carrying = [terminal for terminal in terminals if terminal.carries]
+            rest = [terminal for terminal in terminals if not terminal.carries] + self.pin_terminals.get(net, [])
+            if drawn or len(carrying) == 1:
+                trunk = [route.Terminal(f"{net} trunk", merged(drawn) + [shape for terminal in carrying
+                                                                         for shape in terminal.shapes], True)]
+            else:
+                trunk, rest = [], carrying + rest
+            if len(trunk) + len(rest) > 1:
+                signals.append(route.Net(net, trunk + rest, 0.0))
+        for net in sorted(signals, key=lambda net: net.name):
+            router.route_net(net)
+        self.draw_routes(router.routed)
 
-    # vertical plan
-    vref = template["rails"]["VREF"]
-    vref_low = nm(vref["center"] - vref["width"] / 2)
-    vref_high = nm(vref["center"] + vref["width"] / 2)
-    psd = terminals[0]["psd"]
-    band_top = snap_up(vref_high + 2 * mn_space + ROW_CLEARANCE, grid)
-    y_device = band_top - psd[1]
-    trans_top = y_device + terminals[0]["trans"][3]
-    top_zone = trans_top + TOP_ZONE
-    diode_bar = terminals[0]["C"]
-    junction_top = y_device + diode_bar[1] + max(m1_wide, diode_bar[3] - diode_bar[1])
-    row_top = max(top_zone, junction_top) + m1_space
-    rail_low = height - vcc_half
-    if row_top + ring + m1_space > rail_low:
-        problem = (f"the HBT row and its guard reach {(row_top + ring) / 1000:g} um, past "
-                   f"{(rail_low - m1_space) / 1000:g} um, a Metal1 space under the VCC rail's lower edge")
-        remedy = "raise site.height or lower rails.VREF.center in the template"
-        if junction_top > top_zone:
-            problem += (f", where the Metal1 beside the stack diode's collector is {m1_wide / 1000:g} um tall for "
-                        f"the {tail_ma:g} mA tail")
-            remedy += f", or lower the Nx of the tail {tail.name}"
-        refuse(None, problem, remedy)
+    def terminal_current(self, net, terminal):
+        name = terminal.name.replace(".", " ").split()[0]
+        role = self.plan.roles.get(name)
+        return role.current_ma if role and terminal.carries else 0.0
 
-    # Each load stands inside the guard ring right over its collector, as
-    # low as its EXTBlock may come to the devices' substrate ties, so the
-    # collector's Metal1 runs straight into its lower head. VCC comes down
-    # on Metal2 across the ring's top side to a landing over its upper head.
-    extb_space = nm(rules.value("EXTB_c"))
-    tie_enclosure = nm(rules.value("npnG2_c"))
-    poly_to_trans = nm(rules.value("npnG2_d1"))
-    load_ys = []
-    ring_top = row_top
-    for load, (load_cell, heads, load_width, load_length) in zip(loads, load_cells):
-        head_bottom, head_top = heads
-        (_, cell_low), (_, cell_high) = load_cell.bounding_box()
-        cell_low, cell_high = nm(cell_low), nm(cell_high)
-        load_y = max(y_device + psd[3] + extb_space - cell_low, trans_top + poly_to_trans - head_bottom[1])
-        ceiling = max(load_y + cell_high + extb_space + tie_enclosure, load_y + head_top[3] + LOAD_LANDING + m1_space)
-        excess = ceiling + ring + m1_space - rail_low
-        if excess > 0:
-            refuse(load, f"l={load_length / 1000:g}u stands from {(load_y + head_bottom[1]) / 1000:g} um over its "
-                   f"collector up to {(load_y + head_top[3]) / 1000:g} um, and the guard ring's top side above it "
-                   f"reaches {(ceiling + ring) / 1000:g} um, past {(rail_low - m1_space) / 1000:g} um, a Metal1 "
-                   f"space under the VCC rail's lower edge", f"make l at most {(load_length - excess) / 1000:g}u "
-                   "(narrower to keep the resistance), or raise site.height in the template")
-        load_ys.append(load_y)
-        ring_top = max(ring_top, ceiling)
-    re_bottom, re_top = degeneration_cell[1]
-    re_y = y_device + terminals[3]["E"][1] - re_top[1] - (re_top[3] - re_top[1])
-    re_floor = half_rail - nm(rules.value("npnG2_c")) + resistor_gap
-    re_low = re_y + re_bottom[1]
-    if re_low < re_floor:
-        refuse(degeneration, f"l={degeneration_cell[3] / 1000:g}u hangs from the tail emitter down to "
-               f"{re_low / 1000:g} um, past the {re_floor / 1000:g} um that the substrate tie under VEE leaves",
-               f"make l at most {(degeneration_cell[3] - (re_floor - re_low)) / 1000:g}u (narrower to keep the "
-               "resistance), or raise rails.VREF.center in the template")
+    def place_pins(self, router):
+        """Each differential port pair on the two tracks beside the centre
+        line, the true member left, at the free height nearest its net."""
+        pin_layer = self.template["pins"]["layer"]
+        layer_index = route.LAYERS.index(pin_layer)
+        pitch = nm(self.template["pins"]["pitch"])
+        pin_width = nm(self.template["pins"]["width"])
+        pin_length = nm(self.template["pins"]["length"])
+        space = router.spaces[layer_index]
+        tracks = (self.width // 2 - pitch // 2, self.width // 2 + pitch // 2)
+        signals = [port for port in self.subckt.ports if port not in place.RAILS]
+        pairs = []
+        for port in signals:
+            if port.endswith("_N") and port[:-2] in signals:
+                continue
+            partner = f"{port}_N" if f"{port}_N" in signals else None
+            pairs.append((port, partner))
+        self.pin_terminals = {}
+        placed = []
+        for true, complement in pairs:
+            members = [(true, tracks[0])] + ([(complement, tracks[1])] if complement else [])
+            wanted = []
+            for net, _ in members:
+                for terminal in self.terminals.get(net, []):
+                    for _, rect in terminal.shapes:
+                        wanted.append((rect[1] + rect[3]) // 2)
+            target = sum(wanted) // len(wanted) if wanted else self.height // 2
+            best = None
+            step = router.pitch
+            low = self.half_rail + space
+            high = self.rail_low - space - pin_length
+            # The two stubs of a pair stand end to end, a space apart, to keep
+            # the coupling between true and complement low, or side by side
+            # where the wide nets leave no room for that.
+            offset = snap_up(pin_length + space, step)
+            orders = [(0, offset), (offset, 0)] if len(members) > 1 else [(0,)]
+            for y in range(low // step * step, high, step):
+                for order in orders + [(0, 0)]:
+                    stubs = [(net, (x - pin_width // 2, y + shift, x + pin_width // 2, y + shift + pin_length))
+                             for (net, x), shift in zip(members, order)]
+                    if max(stub[3] for _, stub in stubs) > high + pin_length:
+                        continue
+                    if all(self.stub_free(router, layer_index, net, stub, space, placed) for net, stub in stubs):
+                        # keep the stubs off the HBTs, where the wide nets leave them
+                        middle = sum(stub[1] + stub[3] for _, stub in stubs) // (2 * len(stubs))
+                        over = any(route.overlap(stub, trans) for _, stub in stubs for trans in self.trans_boxes)
+                        score = (order == (0, 0) and len(members) > 1, over, abs(middle - target))
+                        if best is None or score < best[0]:
+                            best = (score, stubs)
+            if best is None:
+                raise route.RouteError(f"no free place on the centre tracks for the pins of {true}")
+            for net, stub in best[1]:
+                box(self.top, self.layer(f"{pin_layer}.drawing"), *stub)
+                self.pin(net, pin_layer, stub)
+                router.add_obstacle(layer_index, stub, net)
+                self.fixed.append((layer_index, stub, net))
+                placed.append((net, stub))
+                self.pin_terminals.setdefault(net, []).append(
+                    route.Terminal(f"{net} pin", [(layer_index, stub)], False))
 
-    # The input pins stand beside the pair below its emitter strap and the
-    # output pins above it, each pair staggered so that its two stubs never
-    # run side by side.
-    pitch = nm(template["pins"]["pitch"])
-    pin_width = nm(template["pins"]["width"])
-    pin_length = nm(template["pins"]["length"])
-    via = nm(rules.value("V1_a"))
-    pad_half = via // 2 + v1_end
-    input_top = y_device + terminals[1]["trans"][1] - 2 * pad_half
-    strap_low = y_device + min(terminals[1]["E"][1], terminals[2]["E"][1]) - mn_space
-    strap_high = y_device + max(terminals[1]["E"][3], terminals[2]["E"][3]) + mn_space
-    room = min(strap_low - input_top, trans_top + 2 * pad_half - strap_high)
-    if pin_length > room:
-        refuse(None, f"pins of {pin_length / 1000:g} um reach the pair's emitter strap, which leaves {room / 1000:g} um "
-               "for an input pin below it and an output pin above it", f"make pins.length at most "
-               f"{room / 1000:g} in the template")
+    @staticmethod
+    def stub_free(router, layer, net, stub, space, placed):
+        grown = (stub[0] - space, stub[1] - space, stub[2] + space, stub[3] + space)
+        for rect, owner in router.shapes[layer]:
+            if owner != net and not (isinstance(owner, frozenset) and net in owner) and route.overlap(grown, rect):
+                return False
+        return True
 
-    # place devices
-    for device, x in zip(row, xs):
-        top.add(gdstk.Reference(device_cells[device.params["Nx"]], (x / 1000, y_device / 1000)))
-
-    def at(index, key):
-        x1, y1, x2, y2 = terminals[index][key]
-        return (xs[index] + x1, y_device + y1, xs[index] + x2, y_device + y2)
-
-    # rails and the substrate tie under VEE
-    for net, rect in (("VEE", (0, -half_rail, width, half_rail)), ("VCC", (0, height - vcc_half, width, height + vcc_half)),
-                      ("VREF", (0, vref_low, width, vref_high))):
-        box(top, layer(f"{rails[net]['layer']}.drawing"), *rect)
-        pin(net, rails[net]["layer"], rect)
-    tie_inset = max(tie_enclosure, snap_up(nm(rules.value("Act_b")) // 2, grid))
-    activ_tie = (tie_inset, tie_enclosure, width - tie_inset, half_rail - tie_enclosure)
-    box(top, layer("Activ.drawing"), *activ_tie)
-    box(top, layer("pSD.drawing"), 0, 0, width, half_rail)
-    with blame(None, "the template leaves too little room; widen rails.VEE.width"):
-        devices.cut_array(top, rules, "Cont", *activ_tie, nm(rules.value("Cnt_c")),
-                          where="the substrate tie under VEE")
-
-    # guard ring: left, right and top sides, joined to the tie under VEE
-    # The ring touches the devices' own substrate ties, so it takes their
-    # pSD enclosure.
-    sides = [(ring_left, activ_tie[3], ring_left + ring, ring_top + ring),
-             (ring_right - ring, activ_tie[3], ring_right, ring_top + ring),
-             (ring_left, ring_top, ring_right, ring_top + ring)]
-    for x1, y1, x2, y2 in sides:
-        box(top, layer("Activ.drawing"), x1, y1, x2, y2)
-        box(top, layer("pSD.drawing"), x1 - tie_enclosure, y1 - tie_enclosure, x2 + tie_enclosure, y2 + tie_enclosure)
-        box(top, layer("Metal1.drawing"), x1, y1, x2, y2)
-    # Fill every ring side and the top with cuts from end to end: a cut in
-    # each top corner, the lowest side cut a cut space above the tie row's
-    # cuts, and the cuts between spread evenly at no less than the least pitch.
-    enclosure = nm(rules.value("Cnt_c"))
-    cut = nm(rules.value("Cnt_a"))
-    cut_pitch = cut + nm(rules.value("Cnt_b"))
-    inset = (ring - cut) // 2 // grid * grid
-    if inset < enclosure:
-        refuse(None, f"the guard ring is {ring / 1000:g} um wide and holds no Cont with its enclosure",
-               "widen guard.ring_width in the template")
-    corner_y = ring_top + inset
-    lowest = activ_tie[3] - enclosure + nm(rules.value("Cnt_b"))
-    columns = (ring_left + inset, ring_right - ring + inset)
-
-    def spread(start, end):
-        # positions from START to END on the grid, no two closer than the least pitch
-        span = (end - start) // grid
-        intervals = span // (cut_pitch // grid)
-        if intervals < 1:
-            refuse(None, f"a guard ring run of {(end - start) / 1000:g} um holds fewer than two cuts",
-                   "raise site.height or widen the cell")
-        step, longer = divmod(span, intervals)
-        positions = [start]
-        for index in range(intervals):
-            positions.append(positions[-1] + (step + (1 if index < longer else 0)) * grid)
-        return positions
-
-    for x in columns:
-        for y in spread(lowest, corner_y):
-            box(top, layer("Cont.drawing"), x, y, x + cut, y + cut)
-    for x in spread(*columns)[1:-1]:
-        box(top, layer("Cont.drawing"), x, corner_y, x + cut, corner_y + cut)
-
-    tail_remedy = (f"it carries the tail's {tail_ma:g} mA ({tail_ma * sizing.factor:g} mA with the corner spread and "
-                   f"the 125 C derating), and the stage's wiring has no room for more, so lower the Nx of {tail.name}")
-
-    def via_stack(x1, y1, x2, y2, cuts, needed, where, device=tail, remedy=tail_remedy):
-        with blame(device, remedy):
-            for cut in cuts:
-                devices.cut_array(top, rules, cut, x1, y1, x2, y2, vn_end if cut == "Via2" else v1_end,
-                                  needed=needed, where=where)
-
-    # pair emitters to the diode: M2 strap, a via array between the two
-    # devices' emitter metal, M1 to the diode's collector and base bars
-    diode_emitter = at(0, "E")
-    emitter_1, emitter_2 = at(1, "E"), at(2, "E")
-    junction = (xs[0] + junction_left, xs[0] + junction_right)
-    box(top, layer("Metal2.drawing"), junction[0], emitter_1[1], emitter_2[2], emitter_1[3])
-    via_stack(junction[0], emitter_1[1], junction[1], emitter_1[3], ["Via1"], via_needed,
-              "the strap from the pair emitters to the stack diode")
-    diode_collector, diode_base = at(0, "C"), at(0, "B")
-    box(top, layer("Metal1.drawing"), junction[0], diode_base[1], junction[1], junction_top)
-    box(top, layer("Metal1.drawing"), diode_collector[0], diode_collector[1], junction[1], junction_top)
-    box(top, layer("Metal1.drawing"), diode_base[0], diode_base[1], junction[1], diode_base[3])
-
-    # Diode emitter to the tail collector: each rises on M2 into the zone
-    # above the row, and M3 joins them across the pair at the height of its
-    # emitter strap, so the link runs over the strap and under no output.
-    middle = (emitter_1[1] + emitter_1[3]) // 2
-    link_low = (middle - m3_wide // 2) // grid * grid
-    link = (link_low, link_low + m3_wide)
-    box(top, layer("Metal2.drawing"), diode_emitter[0], diode_emitter[1], diode_emitter[2], top_zone)
-    via_stack(diode_emitter[0], trans_top, diode_emitter[2], top_zone, ["Via2"], via_needed,
-              "the stack diode's emitter riser")
-    tail_collector = at(3, "C")
-    stub_box = (collector_stub(tail_collector)[0], tail_collector[1], collector_stub(tail_collector)[1], top_zone)
-    box(top, layer("Metal1.drawing"), *stub_box)
-    box(top, layer("Metal2.drawing"), stub_box[0], trans_top, stub_box[2], top_zone)
-    via_stack(stub_box[0], trans_top, stub_box[2], top_zone, ["Via1", "Via2"], via_needed,
-              "the tail collector's riser")
-    box(top, layer("Metal3.drawing"), diode_emitter[0], link[0], diode_emitter[2], top_zone)
-    box(top, layer("Metal3.drawing"), diode_emitter[0], link[0], stub_box[2], link[1])
-    box(top, layer("Metal3.drawing"), stub_box[0], link[0], stub_box[2], top_zone)
-
-    # tail base to the VREF rail
-    tail_base = at(3, "B")
-    base_width = SIGNAL_WIDTH
-    base_x = (tail_base[0] + tail_base[2]) // 2
-    pad = (base_x - base_width, vref_low, base_x + base_width, vref_high)
-    box(top, layer("Metal1.drawing"), base_x - base_width // 2, vref_low, base_x + base_width // 2, tail_base[3])
-    box(top, layer("Metal1.drawing"), *pad)
-    box(top, layer("Metal2.drawing"), *pad)
-    via_stack(*pad, ["Via1", "Via2"], 2, "the tail base's landing on VREF", remedy="")
-
-    # put true pins left and complement pins right of the centre line
-    tracks = {"true": width // 2 - pitch // 2, "complement": width // 2 + pitch // 2}
-
-    # bring the pair bases down to their input pins
-    for index, side in ((1, "true"), (2, "complement")):
-        base = at(index, "B")
-        net = row[index].nets["b"]
-        track = tracks[side]
-        pad_top = input_top + 2 * pad_half if side == "true" else input_top
-        stub = ((track - pin_width // 2, input_top, track + pin_width // 2, input_top + pin_length) if side == "true"
-                else (track - pin_width // 2, input_top - pin_length, track + pin_width // 2, input_top))
-        line = (base[2] - base_width, base[2]) if index == 1 else (base[0], base[0] + base_width)
-        box(top, layer("Metal1.drawing"), line[0], pad_top - 2 * pad_half, line[1], base[3])
-        box(top, layer("Metal1.drawing"), min(line[0], track - pad_half), pad_top - 2 * pad_half,
-            max(line[1], track + pad_half), pad_top)
-        box(top, layer("Metal2.drawing"), *stub)
-        via_stack(track - pad_half, pad_top - 2 * pad_half, track + pad_half, pad_top, ["Via1"], 1,
-                  f"the landing of base {net} on its pin", device=row[index], remedy="")
-        pin(net, pin_layer, stub)
-
-    # run the pair collectors up into their loads and VCC down to them
-    strap_end = height - snap_up(mn_space // 2, grid)
-    stubs = {}
-    for index, (load, (load_cell, heads, load_width, load_length)) in zip((1, 2), zip(loads, load_cells)):
-        collector = at(index, "C")
-        centre = (collector[0] + collector[2]) // 2
-        load_x, load_y = load_xs[index - 1], load_ys[index - 1]
-        head_bottom, head_top = heads
-        zones = (head_top[3] - head_top[1] + LOAD_LANDING, strap_end - rail_low)
-        with blame(load, tail_remedy):
-            strap_width = snap_up(max(m2_wide, *(devices.least_width(rules, "Via1", via_needed, zone, v1_end)
-                                                 for zone in zones)), 2 * grid)
-        top.add(gdstk.Reference(load_cell, (load_x / 1000, load_y / 1000)))
-        stub_left, stub_right = collector_stub(collector)
-        stub = (stub_left, collector[1], stub_right, load_y + head_bottom[3])
-        box(top, layer("Metal1.drawing"), *stub)
-        stubs[row[index].nets["c"]] = stub
-        upper = (load_x + head_top[0], load_y + head_top[1], load_x + head_top[2],
-                 load_y + head_top[3] + LOAD_LANDING)
-        strap = (centre - strap_width // 2, upper[1], centre + strap_width // 2, strap_end)
-        box(top, layer("Metal1.drawing"), *upper)
-        box(top, layer("Metal2.drawing"), *strap)
-        via_stack(max(upper[0], strap[0]), upper[1], min(upper[2], strap[2]), upper[3], ["Via1"], via_needed,
-                  "the VCC landing over its head", device=load)
-        via_stack(strap[0], rail_low, strap[2], strap[3], ["Via1"], via_needed, "the VCC strap's landing on the rail",
-                  device=load)
-
-    # Output pins: each collector's Metal1 jogs inward to a pad on its track,
-    # the complement's just above TRANS with its stub hanging beside the
-    # pair, the true one's a Metal1 space under the loads' heads with its
-    # stub rising, so the two jogs, which cross each other's track, stand as
-    # far apart as the room allows and the two stubs never run side by side.
-    pad_lows = {"complement": trans_top,
-                "true": min(load_y + heads[0][1] for load_y, (_, heads, _, _) in zip(load_ys, load_cells))
-                - m1_space - 2 * pad_half}
-    outputs = sorted(stubs, key=lambda net: subckt.ports.index(net) if net in subckt.ports else len(subckt.ports))
-    for net, side in zip(outputs, ("true", "complement")):
-        track, stub = tracks[side], stubs[net]
-        pad_low = pad_lows[side]
-        pin_stub = ((track - pin_width // 2, pad_low, track + pin_width // 2, pad_low + pin_length) if side == "true"
-                    else (track - pin_width // 2, pad_low + 2 * pad_half - pin_length, track + pin_width // 2,
-                          pad_low + 2 * pad_half))
-        jog = (min(stub[2], track - pad_half), pad_low, max(stub[0], track + pad_half), pad_low + 2 * pad_half)
-        box(top, layer("Metal1.drawing"), *jog)
-        box(top, layer("Metal2.drawing"), *pin_stub)
-        via_stack(track - pad_half, pad_low, track + pad_half, pad_low + 2 * pad_half, ["Via1"], 1,
-                  f"the landing of output {net} on its pin", device=None, remedy="")
-        pin(net, pin_layer, pin_stub)
-
-    # tail emitter across the ring to the tail resistor, which ends on VEE
-    tail_emitter = at(3, "E")
-    re_cell = degeneration_cell[0]
-    top.add(gdstk.Reference(re_cell, (re_x / 1000, re_y / 1000)))
-    landing = (re_x + re_top[0], re_y + re_top[1], re_x + re_top[2], tail_emitter[3])
-    box(top, layer("Metal1.drawing"), *landing)
-    box(top, layer("Metal2.drawing"), tail_emitter[0], tail_emitter[1], landing[2], tail_emitter[3])
-    via_stack(landing[0], max(landing[1], tail_emitter[1]), landing[2], tail_emitter[3], ["Via1"], via_needed,
-              "the tail resistor's landing", device=degeneration)
-    lower = (re_x + re_bottom[0], re_y + re_bottom[1], re_x + re_bottom[2], re_y + re_bottom[3])
-    box(top, layer("Metal1.drawing"), lower[0], 0, lower[2], lower[3])
-
-    # every port needs a pin
-    for port in subckt.ports:
-        if port not in pins:
-            refuse(None, f"port {port} gets no pin",
-                   "the generator pins the pair's bases and collectors and the rails VCC, VEE and VREF, so drop the "
-                   "port or join it to one of those nets")
+    def draw_routes(self, routed):
+        """Merge each net's squares, fill the notches that one net leaves
+        between its own shapes, and draw the cuts."""
+        spaces = self.router.spaces
+        for net, wires in routed.wires.items():
+            own = {}
+            for layer, rect, owner in self.fixed:
+                if owner == net:
+                    own.setdefault(layer, []).append(rect)
+            for layer in range(len(route.LAYERS)):
+                pieces = [rect for wire_layer, rect in wires if wire_layer == layer]
+                if not pieces:
+                    continue
+                region = kdb.Region()
+                for rect in pieces:
+                    region.insert(kdb.Box(*rect))
+                whole = region.dup()
+                for rect in own.get(layer, []):
+                    whole.insert(kdb.Box(*rect))
+                whole.merge()
+                for _ in range(3):
+                    gaps = whole.space_check(spaces[layer], False, kdb.Metrics.Projection)
+                    if gaps.is_empty():
+                        gaps = whole.space_check(spaces[layer])
+                    if gaps.is_empty():
+                        break
+                    # a fill narrower than a wire grows into the shapes on either side
+                    fill = kdb.Region()
+                    grid = self.grid
+                    for pair in gaps.each():
+                        area = pair.bbox()
+                        corners = [area.left // grid * grid, area.bottom // grid * grid,
+                                -(-area.right // grid) * grid, -(-area.top // grid) * grid]
+                        for low, high in ((0, 2), (1, 3)):
+                            short = self.narrow - (corners[high] - corners[low])
+                            if short > 0:
+                                corners[low] -= snap_up(short // 2, grid)
+                                corners[high] += snap_up(short // 2, grid)
+                        fill.insert(kdb.Box(*corners))
+                    region += fill
+                    whole += fill
+                    whole.merge()
+                # A wire that meets an HBT's own metal takes that metal into
+                # the top cell too, so that no piece of it is thin on its own.
+                for device_layer, rect, owner in self.device_metal:
+                    if owner == net and device_layer == layer and region.interacting(kdb.Region(kdb.Box(*rect))).count():
+                        region.insert(kdb.Box(*rect))
+                region.merge()
+                for polygon in region.each():
+                    points = [(point.x / 1000, point.y / 1000) for point in polygon.to_simple_polygon().each_point()]
+                    self.top.add(gdstk.Polygon(points, *self.layer(f"{route.LAYERS[layer]}.drawing")))
+        for net, cuts in routed.cuts.items():
+            for cut, rect in cuts:
+                box(self.top, self.layer(f"{route.CUTS[cut]}.drawing"), *rect)
 
     # outline and labels
-    box(top, layer("prBoundary.boundary"), 0, 0, width, height)
-    for net, shapes in pins.items():
-        layer_name, rect = shapes[0]
-        box(top, layer(f"{layer_name}.pin"), *rect)
-        top.add(gdstk.Label(net, ((rect[0] + rect[2]) / 2000, (rect[1] + rect[3]) / 2000),
-                            layer=layer(f"{layer_name}.text")[0], texttype=layer(f"{layer_name}.text")[1]))
-    return Drawn(subckt.name, width, height, library, pins)
+    def pin(self, net, layer_name, rect):
+        self.pins.setdefault(net, []).append((layer_name, rect))
 
+    def draw_outline_and_labels(self):
+        for port in self.subckt.ports:
+            if port not in self.pins:
+                self.refuse(None, f"port {port} gets no pin", "drop the port or join it to a device")
+        box(self.top, self.layer("prBoundary.boundary"), 0, 0, self.width, self.height)
+        for net, shapes in self.pins.items():
+            layer_name, rect = shapes[0]
+            box(self.top, self.layer(f"{layer_name}.pin"), *rect)
+            text = self.layer(f"{layer_name}.text")
+            self.top.add(gdstk.Label(net, ((rect[0] + rect[2]) / 2000, (rect[1] + rect[3]) / 2000),
+                                     layer=text[0], texttype=text[1]))
+
+
+def merged(pieces):
+    """(layer, rect) pieces as few rectangles as cover them exactly."""
+    result = []
+    for layer in sorted({layer for layer, _ in pieces}):
+        region = kdb.Region()
+        for piece_layer, rect in pieces:
+            if piece_layer == layer:
+                region.insert(kdb.Box(*rect))
+        for polygon in region.merged().each():
+            for part in polygon.decompose_trapezoids():
+                box = part.bbox()
+                result.append((layer, (box.left, box.bottom, box.right, box.top)))
+    return result
+
+
+def build(subckt, rules, template):
+    """Lay out a current-mode cell from its schematic. Every refusal names
+    the netlist file and line, the device and, where there is one, the remedy."""
+    return Builder(subckt, rules, template).build()

@@ -2,11 +2,13 @@
 
 import argparse
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
 
-from . import budget, cdl, cell, guard, lef, liberty, library, margins, netlist, probe, rules, sweep, template, verilog
+from . import budget, cdl, cell, guard, lef, liberty, library, margins, netlist, probe, rules, sweep, template, toggle, \
+    verilog
 from .files import write_text_atomic
 
 # the template, placement, device, layout and cell errors are all ValueErrors
@@ -14,6 +16,7 @@ ERRORS = (rules.RuleError, netlist.NetlistError, ValueError)
 MARGINS = "build/reports/cell_margins.csv"
 GUARD = "build/reports/guard.csv"
 SWEEP_VALUES = "build/signoff/sweep/spec/values.csv"
+TOGGLE_TABLE = "build/toggle/toggle.csv"
 RULE_TABLE = "rules/sg13g2_rules.json"
 BUILT_RULE_TABLE = "build/rules/sg13g2_rules.json"
 USER_FOLDER = "user"
@@ -259,6 +262,70 @@ def command_sweep(arguments):
         print(f"  {verdict.row.name}: worst {verdict.worst:.4f} at {verdict.where}, {verdict.status}")
 
 
+def command_toggle(arguments):
+    # compare the committed table with the built one, with no run
+    if arguments.committed:
+        count = toggle.check_committed(arguments.committed, arguments.output)
+        print(f"clatchgen toggle: the {count} rows of {arguments.committed} hold the figures of {arguments.output}")
+        return
+
+    # read every input before the first run
+    settings = toggle.Settings.from_template(template.load(arguments.template))
+    corners = toggle.read_corners(arguments.limits)
+    if arguments.corner:
+        unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
+        if unknown:
+            raise toggle.ToggleError(f"{arguments.limits} defines no corner {', '.join(unknown)}")
+        corners = [corner for corner in corners if corner.name in arguments.corner]
+    clean = None
+    if arguments.against:
+        if len(arguments.cells) != 1 or arguments.corner:
+            raise toggle.ToggleError("--against measures exactly one CELL again, at the corners of the clean table, "
+                                     "so it takes one CELL and no --corner")
+        clean = toggle.read_table(arguments.against)
+        corners = toggle.clean_corners(clean, arguments.cells[0], corners)
+    tasks = toggle.tasks_for(arguments.cells or toggle.LATCHES, corners, arguments.build, arguments.schematic)
+    body = toggle.read_text(arguments.deck, "the bench")
+    stand_in = toggle.read_text(arguments.stand_in, "the bias stand-in")
+    spiceinit = toggle.read_text(Path(pdk_root()) / toggle.KIT / "libs.tech/ngspice/.spiceinit", "the kit's .spiceinit")
+
+    # bisect every latch and corner on the pool
+    print(f"clatchgen toggle: {len(tasks)} searches of {settings.steps} steps between {settings.low_ghz:g} and "
+          f"{settings.high_ghz:g} GHz, resolution {settings.resolution_ghz:.4f} GHz, on {arguments.jobs} workers")
+    print(f"clatchgen toggle: clock {settings.clock_pp:g} V peak to peak on each of CLK and CLK_N about the emitter "
+          f"of an npn13G2 Nx={settings.follower_nx} follower at {settings.follower_ma:g} mA; window of "
+          f"{settings.window_cycles} cycles after {settings.settle_cycles}, least swing {settings.least_swing:g} V")
+    scratch = Path(arguments.build) / "toggle" / "runs"
+    shutil.rmtree(scratch, ignore_errors=True)
+    start = time.monotonic()
+    rows = toggle.measure(tasks, settings, body, stand_in, spiceinit, workers=arguments.jobs, scratch=scratch)
+    seconds = time.monotonic() - start
+    for row in rows:
+        print(f"clatchgen toggle: {row['cell']} {row['corner']} ({row['netlist']}): {row['toggle_ghz']} GHz, "
+              f"resolution {row['resolution_ghz']} GHz")
+    print(f"clatchgen toggle: {len(tasks)} searches took {seconds:.1f} s on {arguments.jobs} workers")
+
+    # judge the fresh figures against the clean ones, or write the table
+    if clean is not None:
+        lines, moved = toggle.compare(clean, toggle.table_of(rows))
+        for line in lines:
+            print(f"  {line}")
+        if moved:
+            raise toggle.ToggleError(f"{toggle.MOVED}: {arguments.cells[0]} differs from {arguments.against} by "
+                                     "more than two resolutions")
+        print(f"clatchgen toggle: {toggle.NOT_MOVED}")
+        return
+    toggle.write_table(arguments.output, rows)
+    print(f"clatchgen toggle: -> {arguments.output}")
+
+
+def positive_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def read_lef_width(path, name):
     try:
         text = Path(path).read_text()
@@ -360,6 +427,39 @@ def make_parser():
                               help="page written (default build/studies/sweep.rst; make commit-views copies it to "
                                    "doc/studies/)")
     sweep_parser.set_defaults(run=command_sweep)
+
+    toggle_parser = commands.add_parser("toggle", help="measure the latches' maximum toggle rate as master-slave "
+                                        "dividers by two, by bisection on the clock frequency")
+    toggle_parser.add_argument("cells", nargs="*", metavar="CELL",
+                               help=f"a latch ({', '.join(toggle.LATCHES)}); with none given, both")
+    toggle_parser.add_argument("--schematic", action="store_true",
+                               help="measure cells/CELL.spice instead of the extracted build/extracted/CELL.spice")
+    toggle_parser.add_argument("--corner", action="append",
+                               help="measure at this corner of the limits file only (may be repeated)")
+    toggle_parser.add_argument("-j", "--jobs", type=positive_count, default=2,
+                               help="ngspice runs at a time, one thread each (default 2)")
+    toggle_parser.add_argument("--against", metavar="TABLE",
+                               help="measure the one CELL again and fail, saying 'toggle rate moved', when a figure "
+                                    "differs from TABLE's by more than two resolutions; no table is written")
+    toggle_parser.add_argument("--committed", metavar="TABLE",
+                               help="run nothing, and fail naming the row when TABLE's rows or figures differ from "
+                                    "those of --output")
+    toggle_parser.add_argument("--template", default="template/cml.yaml",
+                               help="cell template, whose toggle section holds the settings (default "
+                                    "template/cml.yaml)")
+    toggle_parser.add_argument("--limits", default="signoff/clatchgen.limits.toml",
+                               help="signoff limits file that defines the corners (default "
+                                    "signoff/clatchgen.limits.toml)")
+    toggle_parser.add_argument("--deck", default="benches/toggle/toggle.sp",
+                               help="the divider bench (default benches/toggle/toggle.sp)")
+    toggle_parser.add_argument("--stand-in", default="benches/bias_standin.sp",
+                               help="the bias stand-in that feeds VREF (default benches/bias_standin.sp)")
+    toggle_parser.add_argument("--build", default="build",
+                               help="folder that holds extracted/ and takes toggle/runs/ (default build)")
+    toggle_parser.add_argument("--output", default=TOGGLE_TABLE,
+                               help=f"table written (default {TOGGLE_TABLE}; make commit-views copies it to "
+                                    "doc/reports/)")
+    toggle_parser.set_defaults(run=command_toggle)
     return parser
 
 

@@ -17,6 +17,9 @@ TEMPLATE_VARIABLES = {
 PRECEDENCE = {"|": 1, "&": 2, "^": 3}
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+LATCH_STATES = ("IQ", "IQN")
+LATCH_KEYS = ("enable", "data_in")
 
 
 def write_liberty(cells, corner, path, header=None, library="clatchgen"):
@@ -133,7 +136,7 @@ def check_cell(cell):
         if direction == "output" and not info.get("bias") and "function" not in info:
             raise ValueError(f"{where}: output has no function")
         if "function" in info:
-            parse_function(info["function"], logic_inputs(cell), where)
+            check_function(cell, info["function"], where)
 
     # check supplies and the port list
     for supply, pg_type in supplies.items():
@@ -152,6 +155,14 @@ def check_cell(cell):
         if ports.count(pin) != 1:
             raise ValueError(f"cell {name} pin {pin}: listed {ports.count(pin)} times in ports")
 
+    # check the latch and that an output reads it
+    latch = cell.get("latch")
+    if latch is not None:
+        check_latch(cell)
+        read = {word for info in pins.values() for word in function_names(info.get("function", ""))}
+        if not read & set(LATCH_STATES):
+            raise ValueError(f"cell {name} latch: no function reads {' or '.join(LATCH_STATES)}")
+
     # check arcs
     for arc in cell.get("arcs", []):
         pin, related = arc.get("pin"), arc.get("related_pin")
@@ -164,6 +175,46 @@ def check_cell(cell):
             raise ValueError(f"{where}: arc from {related} has no tables")
         for table_name, table in arc["tables"].items():
             _template_key(table_name, table, where)
+
+
+def check_latch(cell):
+    name, latch = cell["name"], cell["latch"]
+    if not isinstance(latch, dict):
+        raise ValueError(f"cell {name} latch: {latch!r} is not a mapping of enable and data_in")
+    unknown = sorted(str(key) for key in set(latch) - set(LATCH_KEYS))
+    if unknown:
+        raise ValueError(f"cell {name} latch: unknown key {', '.join(unknown)}")
+    inputs = logic_inputs(cell)
+    for key in LATCH_KEYS:
+        if latch.get(key) not in inputs:
+            raise ValueError(f"cell {name} latch: {key} {latch.get(key)!r} is not a logic input")
+    if latch["enable"] == latch["data_in"]:
+        raise ValueError(f"cell {name} latch: enable and data_in are both {latch['enable']}")
+    for pin in cell["pins"]:
+        if pin in LATCH_STATES:
+            raise ValueError(f"cell {name} pin {pin}: takes the name of a latch state")
+
+
+def check_function(cell, text, where):
+    """Parse a pin's function over the cell's logic inputs and, in a latch, its states."""
+    if not isinstance(text, str):
+        raise ValueError(f"{where}: function {text!r} is not text")
+    inputs = logic_inputs(cell)
+    if cell.get("latch") is None:
+        for state in LATCH_STATES:
+            if state in function_names(text) and state not in inputs:
+                raise ValueError(f"{where}: function \"{text}\" reads the latch state {state}, "
+                                 "but the cell has no latch")
+    return parse_function(text, function_inputs(cell), where)
+
+
+def function_inputs(cell):
+    """Names that a function may read: the logic inputs, and the latch states in a latch."""
+    return logic_inputs(cell) + (list(LATCH_STATES) if cell.get("latch") is not None else [])
+
+
+def function_names(text):
+    return WORD.findall(text)
 
 
 def parse_function(text, inputs, where):
@@ -265,11 +316,23 @@ def _cell_lines(cell, templates):
     power = next(s for s, t in cell["supplies"].items() if t == "primary_power")
     ground = next(s for s, t in cell["supplies"].items() if t == "primary_ground")
 
+    # add the latch group, whose enable is the cell's clock pin
+    latch = cell.get("latch")
+    if latch is not None:
+        lines += [
+            f"    latch ({', '.join(LATCH_STATES)}) {{",
+            f"      enable : \"{latch['enable']}\";",
+            f"      data_in : \"{latch['data_in']}\";",
+            "    }",
+        ]
+
     for pin in cell["ports"]:
         info = cell["pins"].get(pin)
         if info is None:
             continue
         lines += [f"    pin ({pin}) {{", f"      direction : {info['direction']};"]
+        if latch is not None and pin == latch["enable"]:
+            lines.append("      clock : true;")
         if "capacitance" in info:
             lines.append(f"      capacitance : {_number(info['capacitance'])};")
         if "function" in info:

@@ -4,19 +4,29 @@ from pathlib import Path
 
 import yaml
 
-from . import netlist
+from . import liberty, netlist
 
-CELLS = ("clatch_buf_1", "clatch_buf_2")
+CELLS = ("clatch_buf_1", "clatch_buf_2", "clatch_latch_sym_1", "clatch_latch_asym_1")
 CELL_FOLDER = Path("cells")
 
 SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
 LEVELS = ("L0", "L1")
 PIN_KEYS = {"direction", "level", "function", "capacitance", "bias"}
+LATCH_KEY = "latch"
+LATCH_FORM = "latch: {enable: CLK, data_in: D}"
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
 
 class CellError(ValueError):
     pass
+
+
+class PinStatement(dict):
+    """Stated pins by name, with the latch statement beside them (None for a cell without one)."""
+
+    def __init__(self, pins, latch=None):
+        super().__init__(pins)
+        self.latch = latch
 
 
 class Source:
@@ -54,7 +64,8 @@ def read_schematic(cell_source):
 
 def circuit_directions(subckt):
     """LEF direction of each port from what it reaches: HBT bases only is an
-    input, a collector or emitter is an output, both or resistors only inout."""
+    input, a collector or emitter an output (a latch's outputs also feed its
+    own holding pair), resistors only inout."""
     directions = {}
     for port in subckt.ports:
         if port in SUPPLIES:
@@ -63,7 +74,7 @@ def circuit_directions(subckt):
         terminals = {terminal for device, terminal in netlist.devices_on(subckt, port) if device.kind == "npn13G2"}
         driven = bool(terminals & {"c", "e"})
         driving = "b" in terminals
-        directions[port] = "output" if driven and not driving else "input" if driving and not driven else "inout"
+        directions[port] = "output" if driven else "input" if driving else "inout"
     return directions
 
 
@@ -73,7 +84,7 @@ def lef_directions(subckt):
 
 def read_pins(cell_source, subckt):
     """Read the pin statement beside a schematic: direction, level, function
-    and capacitance of every port but the supplies."""
+    and capacitance of every port but the supplies, and the latch if any."""
     path = cell_source.pins
     example = CELL_FOLDER / f"{CELLS[0]}.pins.yaml"
     if not path.is_file():
@@ -87,6 +98,9 @@ def read_pins(cell_source, subckt):
         raise CellError(f"{path}: not YAML: {error}") from None
     if not isinstance(pins, dict):
         raise CellError(f"{path}: not a mapping of pin names")
+    pins = dict(pins)
+    has_latch = LATCH_KEY in pins and LATCH_KEY not in subckt.ports
+    latch = pins.pop(LATCH_KEY) if has_latch else None
 
     # every signal port stated, nothing else
     stated = {}
@@ -98,14 +112,20 @@ def read_pins(cell_source, subckt):
             continue
         if port not in pins:
             raise CellError(f"{path}: port {port} of {subckt.name} is not stated")
-        stated[port] = check_pin(path, port, pins[port], circuit[port])
+        stated[port] = check_pin(path, port, pins[port], [circuit[port]])
     for pin in pins:
         if pin not in subckt.ports:
             raise CellError(f"{path}: pin {pin} is not a port of {subckt.name} ({' '.join(subckt.ports)})")
-    return stated
+
+    if has_latch:
+        latch = check_latch(path, latch, stated, subckt)
+    check_functions(path, stated, latch)
+    return PinStatement(stated, latch)
 
 
-def check_pin(path, pin, info, circuit_direction):
+def check_pin(path, pin, info, allowed):
+    """Check one pin's statement; ALLOWED lists the directions that the schematic
+    permits, the one it gives first."""
     where = f"{path}: pin {pin}"
     if not isinstance(info, dict):
         raise CellError(f"{where}: not a mapping of direction, level, function and capacitance")
@@ -115,16 +135,16 @@ def check_pin(path, pin, info, circuit_direction):
     direction = info.get("direction")
     if direction not in LEF_DIRECTIONS:
         raise CellError(f"{where}: direction {direction!r} is not input, output or inout")
-    if direction != circuit_direction:
-        raise CellError(f"{where}: stated {direction}, but the schematic makes it an {circuit_direction} "
+    if direction not in allowed:
+        raise CellError(f"{where}: stated {direction}, but the schematic makes it an {' or '.join(allowed)} "
                         "(an input reaches HBT bases only, an output a collector or an emitter)")
     if "bias" in info and info["bias"] is not True:
         raise CellError(f"{where}: bias is {info['bias']!r}; write bias: true or leave it out")
     if not info.get("bias") and info.get("level") not in LEVELS:
         raise CellError(f"{where}: level {info.get('level')!r} is not one of {', '.join(LEVELS)}")
     if direction != "output" and "capacitance" not in info:
-        raise CellError(f"{where}: an {direction} needs its capacitance in pF, as benches/char/capacitance.sp "
-                        "measures it")
+        raise CellError(f"{where}: an {direction} needs its capacitance in pF, as the benches in benches/char "
+                        "measure it")
     if "capacitance" in info:
         value = info["capacitance"]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
@@ -134,8 +154,58 @@ def check_pin(path, pin, info, circuit_direction):
     return dict(info)
 
 
+def check_latch(path, statement, stated, subckt):
+    """Check the latch statement: its enable and data_in are logic inputs of the cell."""
+    where = f"{path}: {LATCH_KEY}"
+    if not isinstance(statement, dict):
+        raise CellError(f"{where}: not a mapping of enable and data_in, such as {LATCH_FORM}")
+    unknown = sorted(str(key) for key in set(statement) - set(liberty.LATCH_KEYS))
+    if unknown:
+        raise CellError(f"{where}: unknown key {', '.join(unknown)} (keys: {', '.join(sorted(liberty.LATCH_KEYS))})")
+    inputs = [pin for pin, info in stated.items() if info["direction"] == "input" and not info.get("bias")]
+    for key in liberty.LATCH_KEYS:
+        value = statement.get(key)
+        if not isinstance(value, str) or value not in inputs:
+            raise CellError(f"{where}: {key} {value!r} is not an input port of {subckt.name} "
+                            f"(inputs: {' '.join(inputs)})")
+    if statement["enable"] == statement["data_in"]:
+        raise CellError(f"{where}: enable and data_in are both {statement['enable']}")
+    for port in subckt.ports:
+        if port in liberty.LATCH_STATES:
+            raise CellError(f"{where}: port {port} of {subckt.name} takes the name of a latch state; rename the port")
+    return dict(statement)
+
+
+def check_functions(path, stated, latch):
+    """Parse every function over the logic inputs, and the latch states where
+    there is a latch."""
+    cell = {"pins": stated, "latch": latch}
+    names = liberty.function_inputs(cell)
+    read = set()
+    for pin, info in stated.items():
+        if not isinstance(info.get("function"), str):
+            continue
+        where = f"{path}: pin {pin}"
+        for state in liberty.LATCH_STATES:
+            if state not in names and state in liberty.function_names(info["function"]):
+                raise CellError(f"{where}: function \"{info['function']}\" reads the latch state {state}, but the "
+                                f"file has no latch statement ({LATCH_FORM})")
+        try:
+            liberty.check_function(cell, info["function"], where)
+        except ValueError as error:
+            raise CellError(str(error)) from None
+        read.update(liberty.function_names(info["function"]))
+    if latch and not read & set(liberty.LATCH_STATES):
+        raise CellError(f"{path}: {LATCH_KEY}: no function reads {' or '.join(liberty.LATCH_STATES)}, "
+                        "so the latch drives no output")
+
+
 def view_cell(subckt, pins, area_um2):
     """The dict that the Liberty, Verilog and CDL writers take."""
     view_pins = {pin: {key: value for key, value in info.items() if key != "level"} for pin, info in pins.items()}
-    return {"name": subckt.name, "area": round(area_um2, 4), "ports": list(subckt.ports), "pins": view_pins,
+    view = {"name": subckt.name, "area": round(area_um2, 4), "ports": list(subckt.ports), "pins": view_pins,
             "supplies": dict(SUPPLIES), "arcs": []}
+    latch = getattr(pins, "latch", None)
+    if latch:
+        view["latch"] = dict(latch)
+    return view

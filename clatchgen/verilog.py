@@ -1,7 +1,7 @@
 # Verilog model writer
 
 from .files import write_text_atomic
-from .liberty import check_cell, logic_inputs, parse_function
+from .liberty import LATCH_STATES, check_cell, function_inputs, parse_function
 
 
 def write_verilog(cell, path):
@@ -27,12 +27,26 @@ def write_verilog(cell, path):
         direction = cell["pins"][port]["direction"] if port in cell["pins"] else "inout"
         lines.append(f"  {direction} {port};")
 
+    # hold the latch state, open while the enable is 1
+    latch = cell.get("latch")
+    if latch is not None:
+        state, complement = LATCH_STATES
+        lines += [
+            "",
+            f"  reg {state};",
+            f"  wire {complement} = ~{state};",
+            "",
+            "  always @*",
+            f"    if ({latch['enable']})",
+            f"      {state} <= {latch['data_in']};",
+        ]
+
     # assign outputs
     lines.append("")
     for port in cell["ports"]:
         function = cell["pins"].get(port, {}).get("function")
         if function is not None:
-            lines.append(f"  assign {port} = {to_verilog(function, logic_inputs(cell), f'cell {name} pin {port}')};")
+            lines.append(f"  assign {port} = {to_verilog(function, function_inputs(cell), f'cell {name} pin {port}')};")
 
     # add path delays
     arcs = cell.get("arcs", [])

@@ -62,9 +62,11 @@ specification's 1.6 V.
        0.29 V to 0.24 V.
      - medium
      - Every port has a stated level (L0 or L1), and a follower stage sits between the two flip-flops.
-     - Partly covered. The ports of the buffers carry their level (L0) in ``clatchgen/library.py`` and their drive
-       and output levels in ``signoff/clatchgen.toml``. The dividers are not built,
-       and their logic check at both corners with a headroom row on their clock pairs will cover the rest.
+     - Partly covered. Every port of the buffers and latches carries its level in the cell's pin statement
+       (``cells/NAME.pins.yaml``), and its drive and output levels stand in ``signoff/clatchgen.toml``: the latches
+       take D at L0 and CLK at L1, and ``logic`` judges them so at tt and slow. The headroom bench drives the
+       latches' clock pairs at L1 and holds them to the locked rows. The dividers are not built, and their logic
+       check at both corners will cover the rest.
    * - R6 Crossing delays disagree with signoff's arcs
      - A 61 mV offset in the level shift gives crossing delays of -2.5 ps and +4.0 ps where the single-ended delays are
        0.6 ps and 0.9 ps, against a tolerance of 5% or 2 ps.
@@ -97,7 +99,10 @@ specification's 1.6 V.
      - high
      - LVS faults are planted on the layout side. A separate schematic-side fault is caught by a project command that
        compares the toggle table with the committed one.
-     - Not yet covered. The two ``[[fault]]`` entries of the asymmetric latch will cover it.
+     - ``[[fault]]`` ``nx_exchange_lvs``: ``tests/faults/nx_exchange_lvs.patch`` makes the generator draw the
+       reading and holding pairs with each other's Nx, and ``lvs`` fails. ``[[fault]]`` ``nx_exchange_toggle``:
+       ``tests/faults/nx_exchange_toggle.patch`` exchanges them in the schematic, the layout is drawn again and
+       extracted, and ``clatchgen toggle --against`` finds the toggle rate moved against the clean measurement.
    * - R10 The only-contact fault could not fail
      - A 2 mA tail reaches 2.71 mA at bcs, -40 C, 3.15 V and needs at least 10 contacts or 7 vias, so removing one
        leaves the node connected.
@@ -110,7 +115,9 @@ specification's 1.6 V.
      - medium
      - ``ports`` fixes the order meant, and the first trial names the one check that catches the swap. If none does,
        the entry becomes a ``tool:`` row and the smallest project check stands in.
-     - Not yet covered. The ``[[fault]]`` entry on the latch will cover it.
+     - ``[[fault]]`` ``d_clk_swap``: ``ports`` of both latches in ``signoff/clatchgen.toml`` states the order meant,
+       and the first trial of ``tests/faults/d_clk_swap.patch`` showed ``lvs`` failing
+       ``clatch_latch_sym_1/port_order``, which the entry names.
    * - R12 The external Vref override fought the helper
      - Forcing VREF 60 mV below its natural 1.256 V makes the source sink 3.5 mA (ICMAX at Nx = 1), and 7.2 mA at
        100 mV below.
@@ -182,7 +189,8 @@ specification's 1.6 V.
        3.15 V.
      - high
      - The reading pair keeps at least the buffer's current density, so an Nx 2 reading pair takes an Nx 2 tail.
-     - Not yet covered. The locked rows on ``clatch_latch_asym_1`` at both CI corners will cover it.
+     - ``clatch_latch_asym_1`` has an Nx 2 reading pair on an Nx 2 tail (2 mA), and an Nx 1 holding pair. The locked
+       rows judge it through ``benches/headroom.sp`` at both CI corners, and ``make sweep`` over the whole sweep.
    * - T3 The idle upper pair of a latch sits far below the floor
      - With no tail current its emitter floats at a leakage VBE, and the device on the low output sees 0.33 V at
        -40 C and 0.175 V at 150 C.
@@ -191,16 +199,18 @@ specification's 1.6 V.
        their own.
      - ``benches/headroom.sp`` takes ``vce_min`` over HBTs of at least 0.05 mA and prints ``idle_vce_min``, a stretch
        row. ``tests/test_headroom_bench.py``: ``test_floor_takes_only_hbts_past_5_percent_of_the_tail`` puts one
-       HBT just over and just under the threshold. The latch prototype of ``benches/template/`` reports its idle
-       pair the same way.
+       HBT just over and just under the threshold. Both latches are in the bench, holding and transparent, and their
+       idle upper pairs land in ``idle_vce_min``, never in ``vce_min``.
    * - T4 Two fault entries would fail on a clean copy after the next change
      - The toggle fault compared with the committed table to within one bisection step, and the tail-contact patch
        edits code that the general generator replaces.
      - medium
      - The toggle fault compares with the clean measurement in ``build/``, an own check holds the committed table to
        that measurement, and a change that rewrites patched code plants the fault again in the same commit.
-     - Partly covered. ``tests/faults/tail_contact.patch`` is made again against every change of the code it patches,
-       and ``signoff run`` catches it by ``lvs`` on every landing. The toggle fault comes with the asymmetric latch.
+     - ``tests/faults/tail_contact.patch`` was made again against the general generator in the commit that brought
+       it, and ``signoff run`` catches it by ``lvs``. The toggle fault compares with ``build/toggle/toggle.csv``,
+       which ``make toggle`` measures before ``signoff run``, and ``clatchgen toggle --committed`` holds
+       ``doc/reports/toggle.csv`` equal to it. Its threshold is two steps of the bisection.
    * - T5 A 10% tail-current limit fails from the resistor spread alone
      - A reference of npn13G2 and resistors is a voltage over a resistor, so cornerRES alone moves the tail by +11.1%
        and -9.1%.

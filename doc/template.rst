@@ -45,17 +45,17 @@ pair is centred on the cell.
      - Metal2 stubs 0.26 um wide and 1.6 um long, the true pin 0.24 um left and the complement 0.24 um right of the
        cell's centre line
      - the router reaches both members of a pair the same way
-   * - collector Metal1
-     - 2.7 um wide (5.4 um in ``clatch_buf_2``)
-     - the electromigration budget of the tail current
-   * - stack diode to tail
-     - Metal3, 1.35 um wide (2.7 um in ``clatch_buf_2``), crossing the pair at the height of its emitter strap
-     - keeps the link away from the outputs
+   * - current-carrying wires
+     - 2.7 um of Metal1 and 1.35 um of Metal2 and Metal3 for each mA of tail (5.4 um and 2.7 um in ``clatch_buf_2``),
+       with via arrays of as many cuts as the current needs
+     - the electromigration budget of the tail current, which the router applies to every net that carries it
 
 The rails are centred on the cell edges, so a flipped row shares them with its neighbour. Every cell is an odd
-number of pitches wide (``clatch_buf_1`` 71, ``clatch_buf_2`` 99), so its centre line falls midway between two
-Metal2 tracks and every pair sits on the same two tracks. Inputs and outputs share those tracks at different heights,
-and the two pins of a pair are staggered so that their stubs never run side by side.
+number of pitches wide (``clatch_buf_1`` 55, ``clatch_buf_2`` 85), so its centre line falls midway between two
+Metal2 tracks and every pair sits on the same two tracks. Inputs and outputs share those tracks at different heights.
+The generator puts the two pins of a pair end to end where the wiring leaves room, so that their stubs do not run
+side by side, and side by side where it does not. A cell is also at least as wide as its tail current over the row
+current budget below, 40.8 um for the 2 mA of ``clatch_buf_2``.
 
 .. list-table:: Pins of ``clatch_buf_1``
    :header-rows: 1
@@ -65,16 +65,16 @@ and the two pins of a pair are staggered so that their stubs never run side by s
      - height
    * - A
      - -0.24 um
-     - 6.19 um to 7.79 um
+     - 6.24 um to 7.84 um
    * - A_N
      - +0.24 um
-     - 4.59 um to 6.19 um
+     - 8.16 um to 9.76 um
    * - Y
      - -0.24 um
-     - 12.67 um to 14.27 um
+     - 10.8 um to 12.4 um
    * - Y_N
      - +0.24 um
-     - 10.48 um to 12.08 um
+     - 12.72 um to 14.32 um
 
 Supply, swing and bias
 ----------------------
@@ -196,7 +196,8 @@ Power rails
 
 A block feeds its rows from vertical TopMetal1 straps, because the kit's Metal5 is horizontal and cannot cross the
 rows. The straps stand 20.16 um apart (42 sites). Every um of row draws at most 0.05 mA, which holds the densest cell
-today (``clatch_buf_2``, 2 mA over 47.52 um, 0.042 mA/um). Flipped rows share each rail, so a rail takes two rows'
+today, because the generator widens a cell until its tails draw no more (``clatch_buf_2``, 2 mA over 40.8 um,
+0.049 mA/um). Flipped rows share each rail, so a rail takes two rows'
 current, and at a strap it carries half a pitch of it from each side, 1.008 mA. The electromigration budget below
 (1 mA/um on Metal1, times the tail spread of 1.35 and the 125 C margin of 2) needs a rail 2.72 um wide, and the rails
 are 3.0 um.
@@ -273,11 +274,16 @@ crossing ratio to at most 1.25 (row ``chain_ratio``).
      - 4.264 ps
      - 1.488
      - 1.487
-   * - 22.68 um tall, loads over their collectors
+   * - 22.68 um tall, loads over their collectors, drawn by the template study's own builder
      - 2.750 ps
      - 3.254 ps
      - 1.183
      - 1.173
+   * - the same floor plan, drawn by the general generator and its router (``make chain``)
+     - 2.750 ps
+     - 3.270 ps
+     - 1.189
+     - 1.180
 
 The wiring capacitance of each signal net, summed over the extracted coupling capacitors, fell as follows.
 
@@ -309,3 +315,9 @@ The wiring capacitance of each signal net, summed over the extracted coupling ca
      - 1.744 fF
      - 9.523 fF
      - 2.855 fF
+
+The general generator, which replaced the study's own builder, draws the same floor plan with its router. Extracted
+by ``signoff extract`` at the landing of the latches, its ``clatch_buf_1`` has 0.790 fF on A, 1.011 fF on A_N,
+1.946 fF on Y and 1.795 fF on Y_N, and its ``clatch_buf_2`` 1.381 fF, 1.291 fF, 3.216 fF and 2.836 fF. Against the
+study's layout, the outputs of ``clatch_buf_1`` gain 0.05 fF to 0.23 fF and Y of ``clatch_buf_2`` gains 0.39 fF,
+while Y_N stays within 0.02 fF. The chain ratio rises from 1.183 to 1.189, inside its limit.

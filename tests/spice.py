@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
 class UnparsedFigure(AssertionError):
@@ -43,12 +45,20 @@ def figures_of(text):
 
 def headroom_deck(work, cells, parameters=None):
     """Write benches/headroom.sp at tt around the given cell files, as
-    signoff would, with the bench's own title line replaced."""
+    signoff would: the bench's own title line is replaced, and so is its own
+    definition of any cell that the given files define."""
+    given = {name.lower() for path in cells for name in SUBCKT.findall(Path(path).read_text())}
     lines = ["* headroom bench at tt", ".param vdd=3.0"]
     if parameters:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
     lines += [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
     lines += [f".include {path}" for path in cells]
+
     # signoff gives the bench $ROOT; here the path goes in directly
-    lines += (ROOT / "benches/headroom.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
+    for line in (ROOT / "benches/headroom.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]:
+        include = INCLUDE.match(line)
+        if include and Path(include[1]).is_file():
+            if given & {name.lower() for name in SUBCKT.findall(Path(include[1]).read_text())}:
+                continue
+        lines.append(line)
     (Path(work) / "bench.sp").write_text("\n".join(lines) + "\n")

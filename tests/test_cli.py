@@ -1,15 +1,17 @@
 # Command line as a user meets it
 
+import re
 import shutil
 import stat
 
 import pytest
 
-from clatchgen import cli
+from clatchgen import cli, library
 from conftest import clatchgen
 from spice import ROOT
 
 CASES = ROOT / "tests/cases/cli"
+LAYOUT_CASES = ROOT / "tests/cases/layout"
 
 
 def case(project, name, with_pins=False):
@@ -107,7 +109,8 @@ def test_help_says_how_to_lay_out_your_own_netlist(project):
 def test_every_option_has_help():
     parser = cli.make_parser()
     commands = next(action for action in parser._actions if action.dest == "command")
-    assert set(commands.choices) == {"rules", "layout", "views", "probe", "margins", "guard", "budget", "sweep"}
+    assert set(commands.choices) == {"rules", "layout", "views", "probe", "margins", "guard", "budget", "sweep",
+                                     "toggle"}
     for name, subparser in commands.choices.items():
         for action in subparser._actions:
             print(name, action.dest, action.help)
@@ -139,7 +142,8 @@ def test_views_of_one_cell_leave_the_library_views(project):
     assert clatchgen(project, "views").returncode == 0
     library_files = {path: (project / path).read_text() for path in built(project)
                      if path.startswith(("build/lib/", "build/cdl/", "build/verilog/"))}
-    assert len(library_files) == 5
+    # Liberty at two corners, one CDL and a Verilog model a cell
+    assert len(library_files) == 3 + len(library.CELLS)
 
     result = clatchgen(project, "views", "clatch_buf_1")
     assert result.returncode == 0, result.stderr
@@ -151,12 +155,11 @@ def test_views_of_one_cell_leave_the_library_views(project):
 # layout refusals with a place and a remedy
 
 @pytest.mark.parametrize("name, place, remedy", [
-    ("t_nx3_tail", "mine/t_nx3_tail.spice:3: XRL1: it carries 3 mA (8.1 mA with the corner spread",
+    ("t_nx3_tail", "mine/t_nx3_tail.spice:9: XRE: it carries 3 mA (8.1 mA with the corner spread",
      "make w at least 9.14u and scale l with it to keep the resistance"),
-    ("t_loads_too_wide", "mine/t_loads_too_wide.spice:4: XRL2: the loads stand over the pair's collectors 5.8 um apart",
-     "keep both loads at most 4.98 um wide, or give the pair a larger Nx"),
-    ("t_tail_port", "mine/t_tail_port.spice:2: t_tail_port: port T gets no pin",
-     "drop the port or join it to one of those nets"),
+    ("t_loads_too_tall", "mine/t_loads_too_tall.spice:3: XRL1: the HBT row and the resistors over it need the guard "
+     "ring's top side at 21.33 um, past 20.36 um, a Metal1 space under the VCC rail",
+     "make l at most 5.63u (narrower to keep the resistance), or raise site.height in the template"),
 ])
 def test_layout_refusal_names_line_device_and_remedy(project, name, place, remedy):
     result = clatchgen(project, "layout", case(project, name))
@@ -167,26 +170,35 @@ def test_layout_refusal_names_line_device_and_remedy(project, name, place, remed
 
 
 def test_row_above_the_rail_names_the_template(project):
+    # The VREF rail, not a resistor, lifts the row here, so the remedy lies in
+    # the template and no resistor length can meet it.
     path = project / "template/cml.yaml"
     path.write_text(path.read_text().replace("center: 4.0", "center: 20.0"))
     result = clatchgen(project, "layout", "clatch_buf_1")
     print(result.stderr)
     assert result.returncode == 1
-    assert "cells/clatch_buf_1.spice:3: clatch_buf_1: the HBT row and its guard reach" in result.stderr
-    assert "raise site.height or lower rails.VREF.center in the template" in result.stderr
+    assert "cells/clatch_buf_1.spice:3: clatch_buf_1: the HBT row and the resistors over it need the guard ring's " \
+           "top side at" in result.stderr
+    assert "rails.VREF.center" in result.stderr and "raise site.height" in result.stderr
+    assert not re.search(r"at most -\d", result.stderr)
 
 
-def test_pins_longer_than_the_room_beside_the_pair_name_the_template(project):
+def test_pins_longer_than_the_room_on_the_centre_tracks_name_the_template(project):
+    # the pins stand at any free height on the centre tracks, up to 6.055 um long in clatch_buf_1
     path = project / "template/cml.yaml"
     text = path.read_text()
-    path.write_text(text.replace("  length: 1.6\n", "  length: 1.695\n"))
-    assert clatchgen(project, "layout", "clatch_buf_1").returncode == 0
-    path.write_text(text.replace("  length: 1.6\n", "  length: 1.7\n"))
+    path.write_text(text.replace("  length: 1.6\n", "  length: 6.055\n"))
+    result = clatchgen(project, "layout", "clatch_buf_1")
+    assert result.returncode == 0, result.stderr
+    shutil.rmtree(project / "build")
+    path.write_text(text.replace("  length: 1.6\n", "  length: 6.06\n"))
     result = clatchgen(project, "layout", "clatch_buf_1")
     print(result.stderr)
     assert result.returncode == 1
-    assert "cells/clatch_buf_1.spice:3: clatch_buf_1: pins of 1.7 um reach the pair's emitter strap" in result.stderr
-    assert "make pins.length at most 1.695 in the template" in result.stderr
+    assert "cells/clatch_buf_1.spice:3: clatch_buf_1: cannot route: no free place on the centre tracks for the " \
+           "pins of Y" in result.stderr
+    assert "site.height" in result.stderr
+    assert not (project / "build/gds/clatch_buf_1.gds").exists()
 
 
 def test_a_stop_names_what_was_built_and_not_tried(project):
@@ -216,7 +228,8 @@ def test_written_files_are_readable(project):
     for command in (["rules"], ["layout"], ["views"]):
         assert clatchgen(project, *command, umask=0o022).returncode == 0
     files = built(project)
-    assert len(files) == 11
+    # the rule table, GDS, LEF and Verilog a cell, the site LEF, Liberty at two corners and one CDL
+    assert len(files) == 1 + 3 * len(library.CELLS) + 1 + 2 + 1
     for path in files:
         mode = stat.S_IMODE((project / path).stat().st_mode)
         print(f"{mode:o} {path}")
@@ -247,36 +260,64 @@ def test_same_cell_twice_is_refused(project):
 def test_garbled_lef_size_is_refused(project):
     assert clatchgen(project, "layout", "clatch_buf_1").returncode == 0
     path = project / "build/lef/clatch_buf_1.lef"
-    path.write_text(path.read_text().replace("SIZE 34.08 BY 22.68 ;", "SIZE 34.08um BY 22.68 ;"))
+    lines = path.read_text().splitlines(keepends=True)
+    number = next(index for index, line in enumerate(lines) if line.startswith("  SIZE ")) + 1
+    garbled = re.sub(r"SIZE (\S+) BY", r"SIZE \1um BY", lines[number - 1])
+    assert garbled != lines[number - 1]
+    lines[number - 1] = garbled
+    path.write_text("".join(lines))
     result = clatchgen(project, "views", "clatch_buf_1")
     print(result.stderr)
     assert result.returncode == 1
-    assert "clatch_buf_1.lef:9: SIZE line not understood" in result.stderr
+    assert f"clatch_buf_1.lef:{number}: SIZE line not understood" in result.stderr
 
 
 # own netlists at the generator's limits
 
+RING_TOP = "the HBT row and the resistors over it need the guard ring's top side at 20.365 um, past 20.36 um"
 LIMITS = [
-    ("case_rsil_loads", "rsil w=3.1u l=5.66u", "rsil w=3.1u l=5.665u", "XRL1: l=5.665u stands from"),
-    ("case_tail_nx3", "rppd w=9.3u l=5.5u", "rppd w=9.3u l=5.505u", "XRL1: l=5.505u stands from"),
-    ("case_tail_nx2", "XRE S VEE VEE rppd w=6.2u l=5.255u", "XRE S VEE VEE rppd w=6.2u l=5.26u",
-     "XRE: l=5.26u hangs from the tail emitter"),
-    ("case_widest_loads", "rppd w=4.98u l=5.3u", "rppd w=4.985u l=5.3u", "XRL2: the loads stand over"),
+    ("case_rsil_loads", "rsil w=3.1u l=5.79u", "rsil w=3.1u l=5.795u", f"case_rsil_loads.spice:3: XRL1: {RING_TOP}",
+     "make l at most 5.79u"),
+    ("case_tail_nx3", "rppd w=9.3u l=5.63u", "rppd w=9.3u l=5.635u", f"case_tail_nx3.spice:3: XRL1: {RING_TOP}",
+     "make l at most 5.63u"),
+    ("case_tail_nx2", "XRE S VEE VEE rppd w=6.2u l=18.09u", "XRE S VEE VEE rppd w=6.2u l=18.095u",
+     "case_tail_nx2.spice:9: XRE: l=18.095u reaches past the VCC rail beside the guard ring",
+     "make it shorter and narrower to keep the resistance"),
 ]
 
 
-@pytest.mark.parametrize("name, at, past, message", LIMITS)
-def test_own_netlist_at_a_limit_is_drawn_and_one_grid_past_is_refused(project, name, at, past, message):
+@pytest.mark.parametrize("name, at, past, place, remedy", LIMITS)
+def test_own_netlist_at_a_limit_is_drawn_and_one_grid_past_is_refused(project, name, at, past, place, remedy):
     folder = project / "mine"
     folder.mkdir()
-    text = (ROOT / "tests/cases/layout" / f"{name}.spice").read_text()
+    text = (LAYOUT_CASES / f"{name}.spice").read_text()
     assert at in text
     (folder / f"{name}.spice").write_text(text)
     result = clatchgen(project, "layout", f"mine/{name}.spice")
     assert result.returncode == 0, result.stderr
 
+    shutil.rmtree(project / "build")
     (folder / f"{name}.spice").write_text(text.replace(at, past))
     result = clatchgen(project, "layout", f"mine/{name}.spice")
     print(result.stderr)
     assert result.returncode == 1
-    assert f"mine/{name}.spice:" in result.stderr and message in result.stderr
+    assert f"mine/{place}" in result.stderr and remedy in result.stderr
+    assert not (project / f"build/user/gds/{name}.gds").exists()
+
+
+@pytest.mark.parametrize("name, pins", [
+    ("case_wide_loads", ["A", "A_N", "Y", "Y_N"]),
+    ("case_tail_port", ["A", "A_N", "Y", "Y_N", "T"]),
+    ("case_no_stack_diode", ["A", "A_N", "Y", "Y_N"]),
+])
+def test_own_netlist_past_an_old_limit_is_drawn(project, name, pins):
+    # loads wider than the pair's collector pitch, the tail node brought out as a port, a pair straight on its tail
+    folder = project / "mine"
+    folder.mkdir()
+    shutil.copy(LAYOUT_CASES / f"{name}.spice", folder)
+    result = clatchgen(project, "layout", f"mine/{name}.spice")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    lef = (project / f"build/user/lef/{name}.lef").read_text()
+    for pin in pins + ["VREF", "VCC", "VEE"]:
+        assert f"  PIN {pin}\n" in lef

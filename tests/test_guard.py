@@ -252,22 +252,29 @@ def left_column(buffer, table, policy):
 
 
 def test_removed_ring_contact_fails(buffer, table, policy):
+    # the ring's cuts are spread evenly from end to end, so the gap left follows the neighbours
     column = left_column(buffer, table, policy)
-    removed = column[len(column) // 2]
+    middle = len(column) // 2
+    removed = column[middle]
+    left_gap = column[middle + 1].bottom - column[middle - 1].top
+    assert left_gap > 515
     found = violations_at(edited(buffer, table, "Cont", removed), table, policy, removed)
-    assert [(violation.run, violation.problem[:27]) for violation in found] == [
-        ("ring 1 left side", "gap of 0.52 um between cuts")]
+    assert [(violation.run, violation.problem) for violation in found] == [
+        ("ring 1 left side", f"gap of {left_gap / 1000:g} um between cuts, over 0.515 um")]
 
 
 def test_removed_corner_contact_fails(buffer, table, policy):
     rows, _ = guard.check(buffer, table, policy)
-    before = float(next(row for row in rows if row["run"] == "ring 1 left side")["furthest_end_um"])
-    removed = left_column(buffer, table, policy)[-1]
+    outer = round(float(next(row for row in rows if row["run"] == "ring 1 left side")["y2_um"]) * 1000)
+    column = left_column(buffer, table, policy)
+    removed = column[-1]
+    assert outer - removed.top <= round(policy["contact_end"] * 1000)
     found = violations_at(edited(buffer, table, "Cont", removed), table, policy, removed)
     # the corner cut ends both the side and the top
     assert sorted(violation.run for violation in found) == ["ring 1 left side", "ring 1 top side"]
     side = next(violation for violation in found if violation.run == "ring 1 left side")
-    assert f"first cut {(before * 1000 + PITCH) / 1000:g} um from the ring's outer corner" in side.problem
+    assert f"first cut {(outer - column[-2].top) / 1000:g} um from the ring's outer corner, over 0.405 um" \
+        in side.problem
 
 
 def test_ring_side_narrowed_by_one_grid_fails(buffer, table, policy):

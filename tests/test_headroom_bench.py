@@ -8,32 +8,49 @@ import pytest
 from clatchgen import library, netlist
 from spice import ROOT, headroom_deck, run_ngspice
 
+BENCH = ROOT / "benches/headroom.sp"
 STUBS = ROOT / "tests/cases/headroom/stub_cells.spice"
 
+# The latches stand in the bench ahead of their listing in library.CELLS.
+LATCHES = ("clatch_latch_sym_1", "clatch_latch_asym_1")
+COVERED = tuple(library.CELLS) + tuple(name for name in LATCHES if name not in library.CELLS)
+WRITE = "VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0)"
 
-def run(tmp_path, nodes, cells=STUBS):
+
+def run(tmp_path, nodes, cells=STUBS, write=WRITE):
     # the stand-ins hold every node, so only the reference branch needs the kit
     headroom_deck(tmp_path, [cells], nodes)
-    print("running the headroom bench with", nodes)
+    deck = tmp_path / "bench.sp"
+    text = deck.read_text()
+    assert WRITE in text
+    deck.write_text(text.replace(WRITE, write))
+    print("running the headroom bench with", nodes, "and", write)
     return run_ngspice(tmp_path, timeout=120)
 
 
-# pair emitter, tail collector and tail emitter of each stand-in, and its
-# pair's multiplier: every HBT conducts but the off side of each pair
-LOW = {"e1": 2.1, "t1": 1.2, "s1": 0.3, "q1": 1, "e2": 2.1, "t2": 1.2, "s2": 0.3, "q2": 1}
+# Buffers: pair emitter, tail collector and tail emitter, and the pair's
+# multiplier. Latches: data and holding pair emitters, tail collector and
+# emitter, the pairs' multiplier, supply current and holding levels. Every
+# HBT conducts but the off side of each pair and the clock pair's off side.
+LOW = {"e1": 2.1, "t1": 1.2, "s1": 0.3, "q1": 1, "e2": 2.1, "t2": 1.2, "s2": 0.3, "q2": 1,
+       "d3": 2.1, "h3": 2.1, "t3": 1.2, "s3": 0.3, "q3": 1, "i3": "1m", "o3": 0, "w3": 0.28,
+       "d4": 2.1, "h4": 2.1, "t4": 1.2, "s4": 0.3, "q4": 1, "i4": "2m", "o4": 0, "w4": 0.28,
+       "vref_draw": 0}
 
 
 def squeezed(worse, multiplier):
     # The on-side pair VCE of cell WORSE falls to 2.72 - 2.5 = 0.22 V with
     # 0.5 V of VBE, where the multiplier times 2.5e-10 A flows; its tail rises to
-    # 2.0 - 0.3 = 1.7 V, the highest.
+    # 2.0 - 0.3 = 1.7 V, the highest. Off sides keep 0.5 V.
     nodes = dict(LOW)
-    nodes.update({f"e{worse}": 2.5, f"t{worse}": 2.0, f"q{worse}": multiplier})
+    emitters = ["e"] if worse in "12" else ["d", "h"]
+    nodes.update({f"{emitter}{worse}": 2.5 for emitter in emitters})
+    nodes.update({f"t{worse}": 2.0, f"q{worse}": multiplier})
     return nodes
 
 
-@pytest.mark.parametrize("worse", ["1", "2"])
-def test_highest_and_lowest_vce_in_either_cell(tmp_path, worse):
+@pytest.mark.parametrize("worse", ["1", "2", "3", "4"])
+def test_highest_and_lowest_vce_in_any_cell(tmp_path, worse):
     result, figures = run(tmp_path, squeezed(worse, 1e7))
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["vce_max"] == pytest.approx(1.7, abs=1e-6)
@@ -41,10 +58,11 @@ def test_highest_and_lowest_vce_in_either_cell(tmp_path, worse):
     assert figures["idle_vce_min"] == pytest.approx(0.5, abs=1e-6)
 
 
+@pytest.mark.parametrize("worse", ["1", "3"])
 @pytest.mark.parametrize("multiplier, conducting", [(2.2e5, True), (1.8e5, False)])
-def test_floor_takes_only_hbts_past_5_percent_of_the_tail(tmp_path, multiplier, conducting):
+def test_floor_takes_only_hbts_past_5_percent_of_the_tail(tmp_path, worse, multiplier, conducting):
     # 2.2e5 and 1.8e5 times 2.5e-10 A lie just over and just under 0.05 mA
-    result, figures = run(tmp_path, squeezed("1", multiplier))
+    result, figures = run(tmp_path, squeezed(worse, multiplier))
     assert result.returncode == 0, result.stdout[-2000:]
     if conducting:
         assert figures["vce_min"] == pytest.approx(0.22, abs=1e-6)
@@ -60,6 +78,55 @@ def test_swing_follows_inputs(tmp_path):
     assert figures["swing_max"] == pytest.approx(0.28, abs=1e-6)
 
 
+@pytest.mark.parametrize("latch", ["3", "4"])
+@pytest.mark.parametrize("offset, width, least, most", [(0.02, 0.28, 0.26, 0.30), (0, 0.24, 0.24, 0.28),
+                                                        (0, 0.32, 0.28, 0.32)])
+def test_latch_swing_spans_the_states(tmp_path, latch, offset, width, least, most):
+    # Holding, the levels are VCC - offset and VCC - offset - width, against
+    # VCC and VCC - 0.28 V when transparent. Each high level meets each low one.
+    nodes = LOW | {f"o{latch}": offset, f"w{latch}": width}
+    result, figures = run(tmp_path, nodes)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["swing_min"] == pytest.approx(least, abs=1e-6)
+    assert figures["swing_max"] == pytest.approx(most, abs=1e-6)
+
+
+def test_holding_latch_left_unwritten_shows_no_swing(tmp_path):
+    # A write of 0.1 V never lifts CLK over CLK_N, so the holding
+    # stand-ins start with equal outputs and stay on the metastable point.
+    result, figures = run(tmp_path, LOW, write="VWRITE WRITE CLKLOW pwl(0 0 5n 0.1 8n 0.1 10n 0)")
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["swing_min"] == pytest.approx(0, abs=1e-6)
+
+
+def test_write_left_on_gives_no_figure(tmp_path):
+    result, figures = run(tmp_path, LOW, write="VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0.3)")
+    assert "no figures" in result.stdout
+    assert "vce_max" not in figures and "swing_min" not in figures
+
+
+@pytest.mark.parametrize("symmetric, asymmetric, least, most", [("1m", "2m", 1.0, 1.0), ("0.9m", "2m", 0.9, 1.0),
+                                                                ("1m", "2.2m", 1.0, 1.1), ("1.1m", "1.8m", 0.9, 1.1)])
+def test_tail_is_taken_per_unit(tmp_path, symmetric, asymmetric, least, most):
+    # the asymmetric latch draws two units
+    result, figures = run(tmp_path, LOW | {"i3": symmetric, "i4": asymmetric})
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["tail_min_ma"] == pytest.approx(least, abs=1e-6)
+    assert figures["tail_max_ma"] == pytest.approx(most, abs=1e-6)
+
+
+def test_vref_current_is_taken_per_unit(tmp_path):
+    # every cell draws vref_draw a unit, so 10 uA more a unit reads 10 uA/mA more
+    figures = {}
+    for draw in ("0", "10u"):
+        work = tmp_path / draw
+        work.mkdir()
+        result, figures[draw] = run(work, LOW | {"vref_draw": draw})
+        assert result.returncode == 0, result.stdout[-2000:]
+    print("vref_ua_per_ma", figures["0"]["vref_ua_per_ma"], "and", figures["10u"]["vref_ua_per_ma"])
+    assert figures["10u"]["vref_ua_per_ma"] - figures["0"]["vref_ua_per_ma"] == pytest.approx(10, abs=1e-4)
+
+
 def test_missing_cell_gives_no_figure(tmp_path):
     partial = tmp_path / "one_cell.spice"
     text = STUBS.read_text()
@@ -68,24 +135,48 @@ def test_missing_cell_gives_no_figure(tmp_path):
     assert "vce_max" not in figures
 
 
-def test_bench_covers_every_hbt_and_output():
-    # every library cell stands in the bench, each HBT's VCE is taken
-    # between its own collector and emitter nets, and every L0 output swings
-    bench = (ROOT / "benches/headroom.sp").read_text().lower()
-    lines = [" ".join(line.split()) for line in bench.splitlines()]
+def test_unreadable_hbt_gives_no_figure(tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    text = STUBS.read_text()
+    latch = text.index(".subckt clatch_latch_asym_1")
+    renamed.write_text(text[:latch] + text[latch:].replace("XQH2 ", "XQX2 ", 1))
+    result, figures = run(tmp_path, LOW, cells=renamed)
+    assert "no figures" in result.stdout
+    assert "vce_max" not in figures
+
+
+def test_stand_ins_have_the_ports_of_the_cells():
+    stubs = {words[1]: words[2:] for words in (line.split() for line in STUBS.read_text().splitlines())
+             if words and words[0] == ".subckt"}
+    for name in COVERED:
+        ports = netlist.parse(ROOT / "cells" / f"{name}.spice").ports
+        print(name, ports)
+        assert stubs[name] == ports
+
+
+def coverage_gaps(bench, names):
+    """What the bench misses of the named cells: a placement, an HBT's VCE
+    between its own collector and emitter nets, the HBT in the list that the
+    figures walk, or the swing of a collector-level (L0) output."""
+    lines = [" ".join(line.split()) for line in bench.lower().splitlines()]
     instances = [line.split() for line in lines if line.startswith("x")]
-    vector = set(re.findall(r"^let vce\[\d+\] = (vce_\w+)$", bench, re.MULTILINE))
+    listed = []
+    for line in lines:
+        if line.startswith("set hbts = ("):
+            listed += [word for word in line[line.index("(") + 1:line.rindex(")")].split() if word != "$hbts"]
+    walked = set(zip(listed[::2], listed[1::2]))
     swings = " ".join(line for line in lines if line.startswith("let swing["))
-    placed = set()
-    for name in library.CELLS:
-        cell_source = library.source(str(ROOT / "cells" / f"{name}.spice"))
-        subckt = library.read_schematic(cell_source)
-        outputs = [pin for pin, info in library.read_pins(cell_source, subckt).items()
-                   if info["direction"] == "output" and info.get("level") == "L0"]
-        for words in instances:
-            if words[-1] != name.lower():
-                continue
-            placed.add(name)
+
+    gaps = []
+    for name in names:
+        subckt = library.read_schematic(library.source(str(ROOT / "cells" / f"{name}.spice")))
+        outputs = [port for port in subckt.ports if port not in library.SUPPLIES
+                   and any(device.kind == "npn13G2" and terminal == "c"
+                           for device, terminal in netlist.devices_on(subckt, port))]
+        placed = [words for words in instances if words[-1] == name.lower()]
+        if not placed:
+            gaps.append(f"{name} is not placed")
+        for words in placed:
             instance, top_nets = words[0], dict(zip((port.lower() for port in subckt.ports), words[1:-1]))
 
             def node(net):
@@ -94,14 +185,40 @@ def test_bench_covers_every_hbt_and_output():
             for device in subckt.devices:
                 if device.kind != "npn13G2":
                     continue
-                figure = f"vce_{instance}_{device.name.lower()}"
-                expected = f"let {figure} = v({node(device.nets['c'])}) - v({node(device.nets['e'])})"
-                print(expected)
-                assert expected in lines, f"{name} {device.name}: no '{expected}' in the bench"
-                assert figure in vector, f"{figure} is not in the vce vector"
+                expected = (f"let vce_{instance}_{device.name.lower()} = "
+                            f"v({node(device.nets['c'])}) - v({node(device.nets['e'])})")
+                if expected not in lines:
+                    gaps.append(f"{name} {device.name}: no '{expected}'")
+                if (instance, device.name.lower()) not in walked:
+                    gaps.append(f"{name} {device.name}: {instance} {device.name.lower()} is not in the hbts list")
             for output in outputs:
-                assert f"v({node(output)})" in swings, f"{name} {output}: no swing line"
-    assert placed == set(library.CELLS)
+                if f"v({node(output)})" not in swings:
+                    gaps.append(f"{name} {output}: {instance} has no swing line")
+    return gaps
+
+
+def test_bench_covers_every_hbt_and_output():
+    # every cell stands in the bench, each HBT's VCE is taken between its
+    # own collector and emitter nets, and every L0 output swings
+    print("cells:", ", ".join(COVERED))
+    gaps = coverage_gaps(BENCH.read_text(), COVERED)
+    assert not gaps, "\n".join(gaps)
+
+
+@pytest.mark.parametrize("change, gap", [
+    (lambda text: text.replace("let vce_x4c_xqh2 = v(q4c) - v(x4c.hold)\n", ""), "XQH2: no"),
+    (lambda text: text.replace("v(q4c) - v(x4c.hold)", "v(x4c.hold) - v(q4c)"), "XQH2: no"),
+    (lambda text: text.replace(" x4d xqt )", " )"), "x4d xqt is not in the hbts list"),
+    (lambda text: re.sub(r"(?m)^let swing\[\d+\] = .*v\(q3d_n\).*\n", "", text), "Q_N: x3d has no swing line"),
+    (lambda text: re.sub(r"(?m)^X4\w .*\n", "", text), "clatch_latch_asym_1 is not placed"),
+])
+def test_coverage_finds_each_gap(change, gap):
+    text = BENCH.read_text()
+    changed = change(text)
+    assert changed != text
+    gaps = coverage_gaps(changed, COVERED)
+    print(gaps)
+    assert any(gap in line for line in gaps)
 
 
 def test_library_list_is_the_signoff_list():
@@ -119,7 +236,7 @@ def test_bias_stand_in_matches_the_loads_and_the_fixture():
     stand_in = (ROOT / "benches/bias_standin.sp").read_text()
     body = stand_in[stand_in.index(".subckt"):stand_in.index(".ends")].splitlines()[1:]
     resistors = [line for line in body if line.startswith("XR")]
-    probe = [line for line in (ROOT / "benches/headroom.sp").read_text().splitlines() if line.startswith("XRPROBE")]
+    probe = [line for line in BENCH.read_text().splitlines() if line.startswith("XRPROBE")]
     print(size, resistors, probe)
     assert len(resistors) == 2 and len(probe) == 1
     assert all(line.endswith(f"rppd {size}") for line in resistors + probe)

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from clatchgen import files
+from clatchgen import files, library
 from clatchgen.cdl import port_directions, write_cdl
 from clatchgen.liberty import write_liberty
 from clatchgen.netlist import parse_text
 from clatchgen.verilog import to_verilog, write_verilog
+from spice import ROOT
 
 TT = {"name": "tt", "process": "tt", "vdd": 3.0, "temp": 27.0}
 SLOW = {"name": "slow", "process": "ss", "vdd": 2.85, "temp": 125.0}
@@ -30,11 +31,34 @@ BUFFER = {
     "supplies": {"VCC": "primary_power", "VEE": "primary_ground"},
     "arcs": [],
 }
+LATCH = {
+    "name": "clatch_latch_sym_1",
+    "area": 180.5,
+    "ports": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VREF", "VCC", "VEE"],
+    "pins": {
+        "D": {"direction": "input", "capacitance": 0.0074},
+        "D_N": {"direction": "input", "capacitance": 0.0074},
+        "CLK": {"direction": "input", "capacitance": 0.0067},
+        "CLK_N": {"direction": "input", "capacitance": 0.0074},
+        "Q": {"direction": "output", "function": "IQ"},
+        "Q_N": {"direction": "output", "function": "IQN"},
+        "VREF": {"direction": "input", "capacitance": 0.0034, "bias": True},
+    },
+    "supplies": {"VCC": "primary_power", "VEE": "primary_ground"},
+    "arcs": [],
+    "latch": {"enable": "CLK", "data_in": "D"},
+}
 TABLE = {"index_1": [5.0, 20.0], "index_2": [0.001, 0.01, 0.02], "values": [[11, 12, 13], [14, 15, 16]]}
 
 
 def buffer(**changes):
     cell = copy.deepcopy(BUFFER)
+    cell.update(changes)
+    return cell
+
+
+def latch(**changes):
+    cell = copy.deepcopy(LATCH)
     cell.update(changes)
     return cell
 
@@ -205,6 +229,97 @@ def test_failed_write_leaves_old_file(tmp_path, monkeypatch):
     assert os.listdir(tmp_path) == ["clatchgen_tt.lib"]
 
 
+# Liberty of a latch
+
+def test_liberty_latch_text(tmp_path):
+    path = tmp_path / "clatchgen_tt.lib"
+    write_liberty([buffer(), latch()], TT, path)
+    text = path.read_text()
+    print(text)
+    group = '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n'
+    assert text.count(group) == 1 and text.count("latch (") == 1
+    assert text.index("cell (clatch_latch_sym_1)") < text.index(group) < text.index("pin (D)")
+    assert "    pin (CLK) {\n      direction : input;\n      clock : true;\n" in text
+    assert text.count("clock : true;") == 1
+    assert '    pin (Q) {\n      direction : output;\n      function : "IQ";\n' in text
+    assert '    pin (Q_N) {\n      direction : output;\n      function : "IQN";\n' in text
+
+
+def sta_clock_pins(lib, cell_name, pins):
+    tcl = lib.with_suffix(".clock.tcl")
+    tcl.write_text(f"read_liberty {lib}\nforeach pin {{{' '.join(pins)}}} {{\n"
+                   f"  puts \"CLOCK $pin [get_property [get_lib_pins {lib.stem}/{cell_name}/$pin] is_clock]\"\n}}\n")
+    code, output = run(["sta", "-no_init", "-no_splash", "-exit", tcl])
+    assert code == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    return {pin: value == "1" for pin, value in (line.split()[1:] for line in output.splitlines()
+                                                  if line.startswith("CLOCK "))}
+
+
+@pytest.mark.parametrize("corner", [TT, SLOW], ids=["tt", "slow"])
+def test_liberty_with_latch_read_by_opensta_and_yosys(tmp_path, corner):
+    path = tmp_path / f"clatchgen_{corner['name']}.lib"
+    write_liberty([buffer(), latch()], corner, path)
+    output = sta_report(path, "clatch_latch_sym_1")
+    print(output)
+    for line in ("Q output function=IQ", "Q_N output function=IQN", "IQ internal", "IQN internal", "CLK input 0.01"):
+        assert f" {line}\n" in output, line
+    assert "Y output function=A" in sta_report(path, "clatch_buf_1")
+    clocks = sta_clock_pins(path, "clatch_latch_sym_1", LATCH["pins"])
+    print("clock pins:", clocks)
+    assert clocks == {pin: pin == "CLK" for pin in LATCH["pins"]}
+    output = yosys_clean(f"read_liberty -lib {path}")
+    assert "Imported 2 cell types" in output
+
+
+def test_liberty_accepts_an_input_named_as_a_state_without_latch(tmp_path):
+    cell = gate("!IQ")
+    cell["ports"][0] = "IQ"
+    cell["pins"]["IQ"] = cell["pins"].pop("A")
+    path = tmp_path / "out.lib"
+    write_liberty([cell], TT, path)
+    assert 'function : "!IQ";' in path.read_text()
+
+
+@pytest.mark.parametrize("change, fragment", [
+    (lambda cell: cell["latch"].update(enable="Q"), "cell clatch_latch_sym_1 latch: enable 'Q' is not a logic input"),
+    (lambda cell: cell["latch"].update(enable="VREF"), "latch: enable 'VREF' is not a logic input"),
+    (lambda cell: cell["latch"].pop("data_in"), "latch: data_in None is not a logic input"),
+    (lambda cell: cell["latch"].update(data_in="E"), "latch: data_in 'E' is not a logic input"),
+    (lambda cell: cell["latch"].update(clear="D_N"), "cell clatch_latch_sym_1 latch: unknown key clear"),
+    (lambda cell: cell.update(latch="CLK"), "latch: 'CLK' is not a mapping of enable and data_in"),
+    (lambda cell: cell["latch"].update(enable="D"), "latch: enable and data_in are both D"),
+    (lambda cell: (cell["pins"]["Q"].update(function="D"), cell["pins"]["Q_N"].update(function="!D")),
+     "cell clatch_latch_sym_1 latch: no function reads IQ or IQN"),
+    (lambda cell: cell["pins"]["Q"].update(function="IQ &"), "pin Q: function \"IQ &\" ends where a pin is expected"),
+    (lambda cell: cell["pins"]["Q"].update(function="IQX"), "pin Q: function \"IQX\" names unknown pin IQX"),
+    (lambda cell: (cell["ports"].__setitem__(5, "IQN"), cell["pins"].update(IQN=cell["pins"].pop("Q_N")),
+                   cell["pins"]["IQN"].update(function="!IQ")),
+     "cell clatch_latch_sym_1 pin IQN: takes the name of a latch state"),
+    (lambda cell: cell.pop("latch"),
+     "cell clatch_latch_sym_1 pin Q: function \"IQ\" reads the latch state IQ, but the cell has no latch"),
+])
+def test_liberty_refuses_bad_latch(tmp_path, change, fragment):
+    cell = latch()
+    change(cell)
+    path = tmp_path / "out.lib"
+    with pytest.raises(ValueError) as caught:
+        write_liberty([buffer(), cell], TT, path)
+    print(caught.value)
+    assert fragment in str(caught.value)
+    assert not path.exists()
+
+
+def test_liberty_refuses_state_in_a_buffer(tmp_path):
+    cell = buffer()
+    cell["pins"]["Y_N"]["function"] = "!IQN"
+    path = tmp_path / "out.lib"
+    with pytest.raises(ValueError, match="cell clatch_buf_1 pin Y_N: function \"!IQN\" reads the latch state IQN, "
+                                         "but the cell has no latch"):
+        write_liberty([cell], TT, path)
+    assert not path.exists()
+
+
 # Verilog
 
 def test_verilog_text_and_parsers(tmp_path):
@@ -273,6 +388,72 @@ def test_verilog_refuses_bad_cell(tmp_path):
     assert not path.exists()
 
 
+def test_verilog_latch_text(tmp_path):
+    path = tmp_path / "clatch_latch_sym_1.v"
+    write_verilog(latch(), path)
+    text = path.read_text()
+    print(text)
+    body = text[text.index("module"):]
+    assert body == (
+        "module clatch_latch_sym_1 (D, D_N, CLK, CLK_N, Q, Q_N, VREF, VCC, VEE);\n"
+        "  input D;\n  input D_N;\n  input CLK;\n  input CLK_N;\n  output Q;\n  output Q_N;\n  input VREF;\n"
+        "  inout VCC;\n  inout VEE;\n\n"
+        "  reg IQ;\n  wire IQN = ~IQ;\n\n  always @*\n    if (CLK)\n      IQ <= D;\n\n"
+        "  assign Q = IQ;\n  assign Q_N = IQN;\n\nendmodule\n"
+    )
+    code, output = run(["iverilog", "-g2012", "-o", tmp_path / "model.vvp", path])
+    assert code == 0 and not output, output
+    yosys_clean(f"read_verilog {path}")
+
+
+def test_verilog_latch_transparent_and_hold(tmp_path):
+    # Q and Q_N after each step, worked out by hand: unknown until CLK first
+    # rises, then following D while CLK is 1 and holding while it is 0
+    steps = [
+        ("CLK = 0; D = 1;", "xx"),
+        ("CLK = 1;", "10"),
+        ("D = 0;", "01"),
+        ("D = 1;", "10"),
+        ("CLK = 0;", "10"),
+        ("D = 0;", "10"),
+        ("D = 1;", "10"),
+        ("D = 0;", "10"),
+        ("CLK = 1;", "01"),
+        ("CLK = 0;", "01"),
+        ("D = 1;", "01"),
+    ]
+    path = tmp_path / "clatch_latch_sym_1.v"
+    write_verilog(latch(), path)
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "module bench;\n  reg D, CLK;\n  wire Q, Q_N;\n"
+        "  clatch_latch_sym_1 dut (.D(D), .D_N(~D), .CLK(CLK), .CLK_N(~CLK), .Q(Q), .Q_N(Q_N), .VREF(1'b1),\n"
+        "                          .VCC(), .VEE());\n"
+        "  initial begin\n"
+        + "".join(f"    {step}\n    #1 $write(\"%b%b \", Q, Q_N);\n" for step, _ in steps)
+        + "    $display;\n  end\nendmodule\n"
+    )
+    code, output = run(["iverilog", "-g2012", "-o", tmp_path / "bench.vvp", bench, path])
+    assert code == 0 and not output, output
+    code, output = run(["vvp", "-n", tmp_path / "bench.vvp"])
+    print(output)
+    assert code == 0
+    assert output.split() == [expected for _, expected in steps]
+
+
+def test_verilog_refuses_bad_latch(tmp_path):
+    path = tmp_path / "out.v"
+    cell = latch()
+    cell["latch"]["enable"] = "CLK_X"
+    with pytest.raises(ValueError, match="cell clatch_latch_sym_1 latch: enable 'CLK_X' is not a logic input"):
+        write_verilog(cell, path)
+    cell = latch()
+    del cell["latch"]
+    with pytest.raises(ValueError, match="pin Q: function \"IQ\" reads the latch state IQ"):
+        write_verilog(cell, path)
+    assert not path.exists()
+
+
 # CDL
 
 BUFFER_SCHEMATIC = """\
@@ -331,21 +512,26 @@ def test_cdl_text(tmp_path):
     assert path.read_text() == CDL
 
 
-def test_cdl_read_by_kit_lvs(tmp_path):
-    # read the file with the kit's own netlist reader and write it back out
-    subckts, directions = two_subckts()
-    path = tmp_path / "clatch.cdl"
-    write_cdl(subckts, path, directions)
+def kit_lvs_netlist(tmp_path, path, topcell):
+    """Read a CDL file with the kit's own netlist reader and give the netlist it writes back out."""
     script = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
     assert script.is_file(), f"kit LVS script {script} not found"
     python = next((candidate for candidate in ("python3", "/usr/bin/python3")
                    if run([candidate, "-c", "import klayout.db"])[0] == 0), None)
     assert python, "no python3 with the klayout module"
-    code, output = run([python, script, f"--layout_netlist={path}", "--topcell=clatch_buf_1", "--net_only",
+    code, output = run([python, script, f"--layout_netlist={path}", f"--topcell={topcell}", "--net_only",
                         f"--run_dir={tmp_path / 'lvs'}"])
     assert code == 0, output
     written = (tmp_path / "lvs" / "__layout_netlist_dummy___extracted.cir").read_text()
     print(written)
+    return written
+
+
+def test_cdl_read_by_kit_lvs(tmp_path):
+    subckts, directions = two_subckts()
+    path = tmp_path / "clatch.cdl"
+    write_cdl(subckts, path, directions)
+    written = kit_lvs_netlist(tmp_path, path, "clatch_buf_1")
     for line in [
         "RL1 VCC Y_N VEE RPPD w=1u l=0.9u ps=0u b=0 m=1",
         "Q1 Y_N A E VEE NPN13G2 we=70n le=900n Nx=1 m=1",
@@ -377,3 +563,170 @@ def test_cdl_refuses_bad_directions(tmp_path):
     with pytest.raises(ValueError, match="subckt clatch_buf_1: listed twice"):
         write_cdl(subckts * 2, path, directions)
     assert not path.exists()
+
+
+# Latch cells from their schematics and pin statements
+
+LATCH_CDL = """\
+.SUBCKT clatch_latch_sym_1 D D_N CLK CLK_N Q Q_N VREF VCC VEE
+*.PININFO D:I D_N:I CLK:I CLK_N:I Q:O Q_N:O VREF:B VCC:B VEE:B
+RRL1 VCC Q_N VEE rppd m=1 l=2.995u w=3.02u b=0
+RRL2 VCC Q VEE rppd m=1 l=2.995u w=3.02u b=0
+QQD1 Q_N D DATA VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQD2 Q D_N DATA VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQH1 Q_N Q HOLD VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQH2 Q Q_N HOLD VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQC1 DATA CLK T VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQC2 HOLD CLK_N T VEE npn13G2 m=1 le=900n we=70n Nx=1
+QQT T VREF S VEE npn13G2 m=1 le=900n we=70n Nx=1
+RRE S VEE VEE rppd m=1 l=2.995u w=3.02u b=0
+.ENDS
+"""
+LATCHES = ("clatch_latch_sym_1", "clatch_latch_asym_1")
+
+
+def library_views(names):
+    """Schematics and views of cells of cells/, from their own pin statements."""
+    subckts, views = [], []
+    for name in names:
+        cell_source = library.source(str(ROOT / "cells" / f"{name}.spice"))
+        subckt = library.read_schematic(cell_source)
+        subckts.append(subckt)
+        views.append(library.view_cell(subckt, library.read_pins(cell_source, subckt), 100.0))
+    return subckts, views
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_pin_statement(name):
+    cell_source = library.source(str(ROOT / "cells" / f"{name}.spice"))
+    subckt = library.read_schematic(cell_source)
+    pins = library.read_pins(cell_source, subckt)
+    print(name, pins.latch, dict(pins))
+    assert pins.latch == {"enable": "CLK", "data_in": "D"}
+    assert {pin: info.get("level") for pin, info in pins.items()} == {
+        "D": "L0", "D_N": "L0", "CLK": "L1", "CLK_N": "L1", "Q": "L0", "Q_N": "L0", "VREF": None}
+    assert {pin: pins[pin]["function"] for pin in ("Q", "Q_N")} == {"Q": "IQ", "Q_N": "IQN"}
+
+    # the holding pair's bases sit on Q and Q_N, which stay outputs
+    assert library.circuit_directions(subckt)["Q"] == "output"
+    assert pins["Q"]["direction"] == pins["Q_N"]["direction"] == "output"
+    view = library.view_cell(subckt, pins, 100.0)
+    assert view["latch"] == {"enable": "CLK", "data_in": "D"}
+    assert "level" not in view["pins"]["CLK"]
+
+
+def test_buffer_view_has_no_latch():
+    _, views = library_views(["clatch_buf_1"])
+    assert "latch" not in views[0]
+
+
+def test_latch_cdl_from_schematics(tmp_path):
+    subckts, views = library_views(["clatch_buf_1", *LATCHES])
+    path = tmp_path / "clatch.cdl"
+    write_cdl(subckts, path, {view["name"]: port_directions(view) for view in views})
+    text = path.read_text()
+    print(text)
+    assert "\n\n" + LATCH_CDL + "\n.SUBCKT clatch_latch_asym_1 " in text
+    assert text.count(".SUBCKT ") == 3 and text.count(".ENDS") == 3
+    asym = text[text.index(".SUBCKT clatch_latch_asym_1"):]
+    for line in [
+        "*.PININFO D:I D_N:I CLK:I CLK_N:I Q:O Q_N:O VREF:B VCC:B VEE:B",
+        "QQD1 Q_N D DATA VEE npn13G2 m=1 le=900n we=70n Nx=2",
+        "QQH2 Q Q_N HOLD VEE npn13G2 m=1 le=900n we=70n Nx=1",
+        "QQC2 HOLD CLK_N T VEE npn13G2 m=1 le=900n we=70n Nx=2",
+        "RRL2 VCC Q VEE rppd m=1 l=3.01u w=6.08u b=0",
+    ]:
+        assert f"\n{line}\n" in asym, line
+
+
+def test_latch_cdl_read_by_kit_lvs(tmp_path):
+    subckts, views = library_views(LATCHES)
+    path = tmp_path / "clatch.cdl"
+    write_cdl(subckts, path, {view["name"]: port_directions(view) for view in views})
+    written = kit_lvs_netlist(tmp_path, path, "clatch_latch_asym_1")
+    for line in [
+        "QD1 Q_N D DATA VEE NPN13G2 we=70n le=900n Nx=2 m=1",
+        "QH1 Q_N Q HOLD VEE NPN13G2 we=70n le=900n Nx=1 m=1",
+        "QC1 DATA CLK T VEE NPN13G2 we=70n le=900n Nx=2 m=1",
+    ]:
+        assert any(row.endswith(line) for row in written.splitlines()), line
+
+
+def test_latch_views_written_together(tmp_path):
+    # the view dicts that the library reader makes go through every writer
+    _, views = library_views(["clatch_buf_1", *LATCHES])
+    path = tmp_path / "clatchgen_tt.lib"
+    write_liberty(views, TT, path)
+    text = path.read_text()
+    assert text.count("latch (IQ, IQN) {") == 2 and text.count("clock : true;") == 2
+    for view in views:
+        write_verilog(view, tmp_path / f"{view['name']}.v")
+    code, output = run(["iverilog", "-g2012", "-o", tmp_path / "models.vvp",
+                        *sorted(tmp_path.glob("*.v"))])
+    assert code == 0 and not output, output
+    assert "Imported 3 cell types" in yosys_clean(f"read_liberty -lib {path}")
+
+
+# Pin statements of a latch
+
+def statement_case(tmp_path, edit, schematic_edit=None):
+    """A copy of the symmetric latch's schematic and pin statement, the statement edited."""
+    folder = tmp_path / "mine"
+    folder.mkdir()
+    name = "clatch_latch_sym_1"
+    schematic = (ROOT / "cells" / f"{name}.spice").read_text()
+    pins = (ROOT / "cells" / f"{name}.pins.yaml").read_text()
+    (folder / f"{name}.spice").write_text(schematic_edit(schematic) if schematic_edit else schematic)
+    (folder / f"{name}.pins.yaml").write_text(edit(pins))
+    cell_source = library.source(str(folder / f"{name}.spice"))
+    return cell_source, library.read_schematic(cell_source)
+
+
+LATCH_LINE = "latch: {enable: CLK, data_in: D}\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("enable: CLK", "enable: Q"),
+     "clatch_latch_sym_1.pins.yaml: latch: enable 'Q' is not an input port of clatch_latch_sym_1 "
+     "(inputs: D D_N CLK CLK_N)"),
+    (lambda text: text.replace("enable: CLK", "enable: VREF"), "pins.yaml: latch: enable 'VREF' is not an input port"),
+    (lambda text: text.replace("data_in: D", "data_in: E"), "pins.yaml: latch: data_in 'E' is not an input port"),
+    (lambda text: text.replace(", data_in: D", ""), "pins.yaml: latch: data_in None is not an input port"),
+    (lambda text: text.replace("data_in: D}", "data_in: D, clear: D_N}"),
+     "pins.yaml: latch: unknown key clear (keys: data_in, enable)"),
+    (lambda text: text.replace(LATCH_LINE, "latch: CLK\n"), "pins.yaml: latch: not a mapping of enable and data_in"),
+    (lambda text: text.replace(LATCH_LINE, "latch:\n"), "pins.yaml: latch: not a mapping of enable and data_in"),
+    (lambda text: text.replace("enable: CLK", "enable: D"), "pins.yaml: latch: enable and data_in are both D"),
+    (lambda text: text.replace(LATCH_LINE, ""),
+     "pins.yaml: pin Q: function \"IQ\" reads the latch state IQ, but the file has no latch statement"),
+    (lambda text: text.replace(LATCH_LINE, "").replace('"IQ"', '"D"'),
+     "pins.yaml: pin Q_N: function \"IQN\" reads the latch state IQN, but the file has no latch statement"),
+    (lambda text: text.replace('"IQ"', '"D"').replace('"IQN"', '"!D"'),
+     "pins.yaml: latch: no function reads IQ or IQN, so the latch drives no output"),
+    (lambda text: text.replace('"IQ"', '"IQ &"'), "pins.yaml: pin Q: function \"IQ &\" ends where a pin is expected"),
+    (lambda text: text.replace('"IQN"', '"!VREF"'), "pins.yaml: pin Q_N: function \"!VREF\" names unknown pin VREF"),
+    (lambda text: text.replace("Q:     {direction: output", "Q:     {direction: input"),
+     "pins.yaml: pin Q: stated input, but the schematic makes it an output"),
+    (lambda text: text.replace("CLK:   {direction: input, level: L1", "CLK:   {direction: input, level: L2"),
+     "pins.yaml: pin CLK: level 'L2' is not one of L0, L1"),
+    (lambda text: text.replace("CLK_N: {direction: input, ", "CLK_N: {direction: input, drive: 2, "),
+     "pins.yaml: pin CLK_N: unknown key drive"),
+    (lambda text: text + "CLK2: {direction: input, level: L1, capacitance: 0.01}\n",
+     "pins.yaml: pin CLK2 is not a port of clatch_latch_sym_1"),
+])
+def test_bad_latch_statement_is_refused(tmp_path, edit, message):
+    cell_source, subckt = statement_case(tmp_path, edit)
+    with pytest.raises(library.CellError) as caught:
+        library.read_pins(cell_source, subckt)
+    print(caught.value)
+    assert str(tmp_path / "mine") in str(caught.value)
+    assert message in str(caught.value)
+
+
+def test_latch_statement_refuses_a_port_named_as_a_state(tmp_path):
+    def rename(text):
+        return text.replace("Q_N", "IQN")
+    cell_source, subckt = statement_case(tmp_path, rename, rename)
+    with pytest.raises(library.CellError, match="pins.yaml: latch: port IQN of clatch_latch_sym_1 takes the name of "
+                                                "a latch state"):
+        library.read_pins(cell_source, subckt)

@@ -7,12 +7,17 @@
 .include $ROOT/benches/template/outpair.sp
 
 * bias every stage but the reference prototype from the stand-in
-VCC VCC 0 {vdd}
-XBIAS VREF VCC 0 bias_standin
+* The figures come from the end of a transient, as in benches/headroom.sp,
+* because the operating point search failed at scattered points of the
+* sweep. Every source rises from zero over 5 ns, VHOLD keeps VREF near zero
+* until then, and the run settles for seven thermal time constants.
+VCC VCC 0 pwl(0 0 5n {vdd})
+XBIAS VREF_BIAS VCC 0 bias_standin
+VHOLD VREF_BIAS VREF pwl(0 1.1 5n 0)
 
 * drive the buffers at L0
-VHIGH HIGH 0 {vdd}
-VLOW LOW 0 {vdd - 0.28}
+VHIGH HIGH 0 pwl(0 0 5n {vdd})
+VLOW LOW 0 pwl(0 0 5n {vdd - 0.28})
 
 * run the buffers in both input states
 * The first buffer gives the L0 levels of the stages below.
@@ -24,12 +29,11 @@ XF1 L0H L1H VREF VCC 0 template_follower
 XF2 L0L L1L VREF VCC 0 template_follower
 
 * run latches transparent with D high and low, then holding Q high and low
-* The operating point is found by gmin stepping, which drops a nodeset, so
-* the holding latches are written first: VWRITE lifts their CLK over CLK_N
-* and the sweep steps it down to zero, where every figure is taken.
+* A holding latch is bistable, so the holding latches are written first:
+* VWRITE lifts their CLK over CLK_N until 8 ns and lets it go by 10 ns.
 XL1 L0H L0L L1H L1L Q_XL1 QN_XL1 VREF VCC 0 template_latch
 XL2 L0L L0H L1H L1L Q_XL2 QN_XL2 VREF VCC 0 template_latch
-VWRITE WRITE L1L 0
+VWRITE WRITE L1L pwl(0 0 5n 0.6 8n 0.6 10n 0)
 XL3 L0H L0L WRITE L1H Q_XL3 QN_XL3 VREF VCC 0 template_latch
 XL4 L0L L0H WRITE L1H Q_XL4 QN_XL4 VREF VCC 0 template_latch
 
@@ -52,7 +56,8 @@ RBLOCK VREFV 0 11k
 
 .control
 * write the holding latches, then release them
-dc VWRITE 0.6 0 -0.05
+option method=gear
+tran 50p 45n
 let last = length(v(vcc)) - 1
 
 * list the role, instance, device, collector and emitter of every HBT
@@ -143,7 +148,7 @@ foreach item $hbts
   end
 end
 
-* refuse a sweep that stopped before the write was released
+* refuse a run that stopped before the write was released
 let released = 1
 let released = v(write)[last] - v(l1l)[last]
 if abs(released) > 1e-6

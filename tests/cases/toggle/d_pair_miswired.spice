@@ -1,0 +1,15 @@
+* Symmetric latch with its data pair miswired, a broken copy for the toggle tests
+* XQD2 takes its base from D instead of D_N, so the data pair never steers
+* the tail and a divider of two never divides.
+.subckt clatch_latch_sym_1 D D_N CLK CLK_N Q Q_N VREF VCC VEE
+XRL1 VCC Q_N VEE rppd w=3.02u l=2.995u
+XRL2 VCC Q VEE rppd w=3.02u l=2.995u
+XQD1 Q_N D DATA VEE npn13G2 Nx=1
+XQD2 Q D DATA VEE npn13G2 Nx=1
+XQH1 Q_N Q HOLD VEE npn13G2 Nx=1
+XQH2 Q Q_N HOLD VEE npn13G2 Nx=1
+XQC1 DATA CLK T VEE npn13G2 Nx=1
+XQC2 HOLD CLK_N T VEE npn13G2 Nx=1
+XQT T VREF S VEE npn13G2 Nx=1
+XRE S VEE VEE rppd w=3.02u l=2.995u
+.ends clatch_latch_sym_1

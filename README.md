@@ -1,6 +1,6 @@
 # clatchgen
 
-clatchgen lays out SiGe HBT current-mode cells for IHP SG13G2 from each cell's SPICE schematic, the kit's rule values and the project's template, and it holds the resulting library: GDS, LEF, Liberty, Verilog and CDL. The first cells are the CML buffers `clatch_buf_1` and `clatch_buf_2`.
+clatchgen lays out SiGe HBT current-mode cells for IHP SG13G2 from each cell's SPICE schematic, the kit's rule values and the project's template, and it holds the resulting library: GDS, LEF, Liberty, Verilog and CDL. The library holds the CML buffers `clatch_buf_1` and `clatch_buf_2` and the ECL D-latches `clatch_latch_sym_1` and `clatch_latch_asym_1` (see `doc/latches.rst`).
 
 ## Commands
 
@@ -13,6 +13,16 @@ Run the tests, the sign-off and print the open items:
     make test
 
 `make library` creates `.venv` with the Python packages that the project imports (gdstk, PyYAML, klayout, pytest), writes the rule table to `build/rules/`, probes the table, writes the cells to `build/gds/` and `build/lef/`, the views to `build/lib/`, `build/verilog/` and `build/cdl/`, measures the cells' margins, checks their guard rings and checks the power budget. After a deliberate change, `make commit-views` copies the built views over the committed ones in `lef/`, `lib/`, `verilog/`, `cdl/`, `rules/`, `doc/reports/` and `doc/studies/`.
+
+## How a cell is drawn
+
+The generator reads the schematic and gives every device a role: differential pairs (two HBTs on one emitter net), with their level above the tail, tails (base on VREF), stack diodes (base on collector), followers (collector on VCC), loads (a resistor to VCC), and tail or sink resistors (a resistor to VEE). The HBTs stand in one row, mirrored about the cell's centre line, with the two halves of every pair at equal distances from it. The pairs nest outwards from the centre, the lowest level innermost. A single device (a tail, a stack diode) takes the centre or an end. Loads stand over their collectors inside the guard ring, and a resistor to VEE stands under its HBT on the tie row, or beside the ring where it is too long.
+
+`clatchgen/route.py` then routes every net on Metal1 to Metal3 on a grid of half the pin pitch. A net that carries a tail's current is routed first and is as wide as the electromigration budget of the template asks (2.7 um of Metal1 and 1.35 um of Metal2 and Metal3 for 1 mA), with via arrays of as many cuts as the current needs. Base and pin connections are routed after it as narrow wires. The pins of a differential pair sit on the two tracks beside the centre line, end to end where there is room, so that true and complement run side by side as little as possible. When a net cannot be routed, the generator tries the row again with the single device at an end and then with wider gaps between the devices, and it refuses the cell with the net and the reason when four widenings do not help.
+
+## Toggle table
+
+`make toggle` extracts both latches with `signoff extract` and runs `clatchgen toggle`, which wires two copies of each extracted latch as a master-slave divide-by-two, clocks it at L1 with a sine of 0.28 V peak to peak on each clock pin, and finds the highest clock frequency at which the output divides by exactly two over 32 clock cycles, by a bisection of eight steps between 10 and 202 GHz (0.75 GHz resolution). The settings stand in the `toggle` section of `template/cml.yaml`. The table goes to `build/toggle/toggle.csv`, and `make toggle` fails when `doc/reports/toggle.csv` differs from it.
 
 ## Rule probes and margins
 
@@ -52,9 +62,9 @@ You can lay out a netlist of your own by giving its path:
 
     PYTHONPATH=. .venv/bin/python -m clatchgen.cli layout my_cells/my_buf.spice
 
-The file holds exactly one `.subckt`, named as the file (`my_buf`), of `npn13G2`, `rsil` and `rppd` instances in the current-mode style of the library's buffers. A cell that is not in the library is written to `build/user/gds/` and `build/user/lef/`, so the library's own files are never replaced. When the generator cannot draw a netlist, it stops with the file, the line, the device and the remedy, and writes no GDS for that cell.
+The file holds exactly one `.subckt`, named as the file (`my_buf`), of `npn13G2`, `rsil` and `rppd` instances in the current-mode style of the library's cells (pairs stacked on a tail, stack diodes, followers, loads and tail resistors). A cell that is not in the library is written to `build/user/gds/` and `build/user/lef/`, so the library's own files are never replaced. When the generator cannot draw a netlist, it stops with the file, the line, the device and the remedy, and writes no GDS for that cell.
 
-The Liberty, Verilog and CDL views need to know what each pin is. State that in a pin statement beside the netlist (`my_cells/my_buf.pins.yaml`), in the form of `cells/clatch_buf_1.pins.yaml`: direction, level (`L0` or `L1`), the function of each output and the capacitance of each input in pF. Then
+The Liberty, Verilog and CDL views need to know what each pin is. State that in a pin statement beside the netlist (`my_cells/my_buf.pins.yaml`), in the form of `cells/clatch_buf_1.pins.yaml`: direction, level (`L0` or `L1`), the function of each output and the capacitance of each input in pF. A latch adds `latch: {enable: CLK, data_in: D}` and gives its outputs the functions `IQ` and `IQN`, as `cells/clatch_latch_sym_1.pins.yaml` does. Then
 
     PYTHONPATH=. .venv/bin/python -m clatchgen.cli views my_cells/my_buf.spice
 
@@ -64,7 +74,7 @@ writes them to `build/user/lib/`, `build/user/verilog/` and `build/user/cdl/`. V
 
 The project runs on the tools that the machine carries: the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, ngspice, Magic, Netgen, OpenSTA (`sta`), Yosys, Icarus Verilog and `signoff`. `.ci/run` checks for each of them and stops, naming what is missing.
 
-`signoff` is the project's sign-off tool. `signoff/clatchgen.limits.toml` holds the specification's limits and is a locked copy that nothing in the project edits; `signoff run` compares it with the locked original on every run. `make test` runs `signoff run signoff/clatchgen.toml` on what was just built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints at the end together with every cell, study and fault that is not built yet. No release is cut while that list holds a row. `make test` also lays out the netlists of `tests/cases/layout/`, which stand at the generator's limits, and runs signoff's DRC and LVS on them through `signoff/cases.toml`.
+`signoff` is the project's sign-off tool. `signoff/clatchgen.limits.toml` holds the specification's limits and is a locked copy that nothing in the project edits; `signoff run` compares it with the locked original on every run. `make test` runs `signoff run signoff/clatchgen.toml` on what was just built, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints at the end together with every cell, study and fault that is not built yet. No release is cut while that list holds a row. `make test` also lays out the netlists of `tests/cases/layout/`, which stand at the generator's limits or are small current-mode gates written here (a two-level AND, a buffer with follower outputs), and runs signoff's DRC and LVS on them through `signoff/cases.toml`.
 
 ## Layout of the repository
 

@@ -500,6 +500,7 @@ class Builder:
         self.terminals = {}             # net -> list of route.Terminal
         self.trans_boxes = []
         self.device_metal = []
+        self.currents = {}              # terminal name -> mA
         y = self.y_device
         for device, x in zip(self.hbts, self.xs):
             nx = device.params["Nx"]
@@ -509,7 +510,6 @@ class Builder:
             def at(rect):
                 return (x + rect[0], y + rect[1], x + rect[2], y + rect[3])
 
-            carries = self.plan.roles[device.name].current_ma > 0
             nets = device.nets
             emitter_block = at(spots["E"])
             inside = [(0, at(spots["C"]), nets["c"]), (0, at(spots["B"]), nets["b"]), (1, emitter_block, nets["e"])]
@@ -523,7 +523,8 @@ class Builder:
             trans = at(spots["trans"])
             self.trans_boxes.append(trans)
             self.fixed.append((0, trans, frozenset(nets[key] for key in ("c", "b", "e"))))
-            self.terminal(nets["c"], f"{device.name}.c", [(0, at(spots["C"]))], carries, via_from=(1,))
+            current = self.plan.roles[device.name].current_ma
+            self.terminal(nets["c"], f"{device.name}.c", [(0, at(spots["C"]))], current, via_from=(1,))
 
             # The base leaves TRANS on a narrow Metal1 stub drawn now, so that
             # no wide net of the device's own, routed first, shuts it in.
@@ -533,13 +534,13 @@ class Builder:
             stub = (middle - half, trans[1] - self.narrow, middle + half, base[1])
             box(self.top, self.layer("Metal1.drawing"), *stub)
             self.fixed.append((0, stub, nets["b"]))
-            base_carries = carries and nets["b"] == nets["c"]
-            self.terminal(nets["b"], f"{device.name}.b", [(0, base), (0, stub)], base_carries, via_from=(1,))
-            self.terminal(nets["e"], f"{device.name}.e", [(1, emitter_block)], carries, via_from=(2,))
+            base_current = current if nets["b"] == nets["c"] else 0.0
+            self.terminal(nets["b"], f"{device.name}.b", [(0, base), (0, stub)], base_current, via_from=(1,))
+            self.terminal(nets["e"], f"{device.name}.e", [(1, emitter_block)], current, via_from=(2,))
 
         for resistor in self.resistors:
             self.top.add(gdstk.Reference(resistor.cell, (resistor.x / 1000, resistor.y / 1000)))
-            carries = self.plan.roles[resistor.device.name].current_ma > 0
+            current = self.plan.roles[resistor.device.name].current_ma
             for index, (net, head) in enumerate(zip(resistor.ends, resistor.heads)):
                 shapes = [head] + ([resistor.landings[index]] if resistor.landings[index] else [])
                 placed = [(0, (resistor.x + r[0], resistor.y + r[1], resistor.x + r[2], resistor.y + r[3]))
@@ -555,11 +556,14 @@ class Builder:
                     box(self.top, self.layer("Metal1.drawing"), *drop)
                     self.fixed.append((0, drop, "VEE"))
                     continue
-                self.terminal(net, f"{resistor.device.name} {('lower', 'upper')[index]} head", placed, carries,
+                self.terminal(net, f"{resistor.device.name} {('lower', 'upper')[index]} head", placed, current,
                               via_from=(1,))
 
-    def terminal(self, net, name, shapes, carries, via_from=(0, 1, 2)):
-        self.terminals.setdefault(net, []).append(route.Terminal(name, shapes, carries, via_from))
+    def terminal(self, net, name, shapes, current, via_from=(0, 1, 2)):
+        """A terminal of NET for the router, and the current in mA that flows through it."""
+        terminal = route.Terminal(name, shapes, current > 0, via_from)
+        self.terminals.setdefault(net, []).append(terminal)
+        self.currents[name] = current
 
     # routing
     def route_nets(self):
@@ -581,7 +585,7 @@ class Builder:
         for net, terminals in self.terminals.items():
             if net in rails:
                 for terminal in terminals:
-                    current = self.terminal_current(net, terminal)
+                    current = self.currents[terminal.name]
 
                     # only the stretch of rail near the terminal, to keep the search small
                     left = min(rect[0] for _, rect in terminal.shapes) - RAIL_REACH
@@ -616,11 +620,6 @@ class Builder:
         for net in sorted(signals, key=lambda net: net.name):
             router.route_net(net)
         self.draw_routes(router.routed)
-
-    def terminal_current(self, net, terminal):
-        name = terminal.name.replace(".", " ").split()[0]
-        role = self.plan.roles.get(name)
-        return role.current_ma if role and terminal.carries else 0.0
 
     def place_pins(self, router):
         """Each differential port pair on the two tracks beside the centre

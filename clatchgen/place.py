@@ -82,7 +82,6 @@ def find_roles(subckt, unit_ma=1.0):
         roles[second.name] = Role("pair", partner=first.name)
 
     # levels and currents, from each tail upwards
-    by_name = {device.name: device for device in hbts}
     levels = {}
     net_current = {}
     for tail in (device for device in hbts if roles[device.name].kind == "tail"):

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -13,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import delay
+from .ngspice import NgspiceError, run_batch
 from .files import write_generated_csv
 
 LATCHES = ("clatch_latch_sym_1", "clatch_latch_asym_1")
@@ -33,10 +33,6 @@ GENERATOR = "clatchgen toggle"
 # A run of the bench takes seconds. This only stops an ngspice that hangs,
 # and such a run fails; the search itself is bounded by its count of steps.
 HANG_GUARD = 900
-
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|could not find|"
-                           r"unable to open|no such command|undefined parameter",
-                           re.IGNORECASE | re.MULTILINE)
 
 
 class ToggleError(ValueError):
@@ -236,17 +232,9 @@ def run_in(job, folder):
     # run ngspice on one thread against the worker's own kit
     environment = dict(os.environ, PDK=job.kit, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run([job.ngspice, "-b", DECK], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=HANG_GUARD)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RunError(f"{job.name}: ngspice did not run to its end: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    problem = NGSPICE_ERROR.search(log)
-    if done.returncode != 0 or problem:
-        reason = problem.group(0).strip() if problem else f"exit code {done.returncode}"
-        tail = "\n    ".join(log.strip().splitlines()[-6:])
-        raise RunError(f"{job.name}: ngspice failed ({reason}); its log ends:\n    {tail}")
+        run_batch(job.ngspice, DECK, folder, environment, HANG_GUARD)
+    except NgspiceError as error:
+        raise RunError(f"{job.name}: {error}") from None
 
     # judge the slave's outputs
     try:

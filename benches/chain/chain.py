@@ -1,13 +1,12 @@
 # Buffer chain bench
 
 import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from clatchgen import delay
+from clatchgen.ngspice import NgspiceError, run_batch
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches/chain/chain.sp"
@@ -17,8 +16,6 @@ WAVEFORM = "chain.data"
 PAIRS = [(f"v(y{stage})", f"v(y{stage}_n)") for stage in range(6)]
 EDGES = [delay.Edge("rising", 195e-12, 590e-12, True), delay.Edge("falling", 595e-12, 1000e-12, False)]
 INNER = [2, 3, 4]
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|could not find|"
-                           r"unable to open|no such command|undefined parameter", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -48,16 +45,9 @@ def simulate(folder, header, cells):
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     print(f"chain: ngspice on {cells} in {folder}", flush=True)
     try:
-        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not finish on {cells}: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    problem = NGSPICE_ERROR.search(log)
-    if done.returncode != 0 or problem:
-        reason = problem.group(0).strip() if problem else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {cells} ({reason}); see {folder / 'ngspice.log'}")
+        run_batch("ngspice", "chain.sp", folder, environment, 600)
+    except NgspiceError as error:
+        raise BenchError(f"{cells}: {error}") from None
 
     # time the inner stages on both edges
     wave = delay.read_wrdata(folder / WAVEFORM, [name for pair in PAIRS for name in pair])

@@ -1,21 +1,22 @@
-* Headroom, swing and tail current of the CML buffers and ECL latches
-* Each buffer is placed in its two input states, and each latch in four:
-* transparent with D high and low, and holding a 1 and a 0. One operating
-* point then shows every HBT both on and off. The bias stand-in feeds VREF,
-* as in the fixture of the logic checks.
+* Headroom, swing and tail current of every cell
+* Each buffer and level shift is placed in its two input states, and each
+* latch in four: transparent with D high and low, and holding a 1 and a 0.
+* One operating point then shows every HBT both on and off. One bias cell
+* feeds VREF to all of them, as it feeds a block.
 
-* The latches' schematics are read here until their layouts are extracted.
+* The cells' schematics are read here until their layouts are extracted.
 * signoff drops the bench's own definition of every listed cell and
 * simulates its extracted netlist in its place.
-.include $ROOT/benches/bias_standin.sp
 .include $ROOT/cells/clatch_latch_sym_1.spice
 .include $ROOT/cells/clatch_latch_asym_1.spice
+.include $ROOT/cells/clatch_lshift_1.spice
+.include $ROOT/cells/clatch_vref_1.spice
 
 * The figures come from the end of a transient, not from an operating point.
 * With eight latches and their self-heating, ngspice's operating point search
 * failed at scattered points of the sweep, even with gmin and source stepping.
 * Every source of the bench rises from zero over 5 ns, so the search at time
-* zero has only the bias stand-in to solve. The run lasts 45 ns, seven thermal
+* zero has only the bias cell to solve. The run lasts 45 ns, seven thermal
 * time constants of an npn13G2 (rth times cth, about 5 ns at any Nx) past the
 * last change, so the end is the DC point of every HBT that carries current.
 * The emitter of an idle pair, which only leakage charges, can still lag by
@@ -23,14 +24,14 @@
 * wcs, 150 C, 3.15 V, against the operating point). Gear integration and the slow rise
 * carried the buffer tails through the rise at -40 C, where the trapezoidal
 * rule gave up, and a 1e12 ohm shunt on every node (3 pA at 3 V) helps the
-* search at time zero. With VMREF below, these settings passed all 88 points
-* of the corner sweep, where starting from zero on every node (uic) failed at
-* 28 of them.
+* search at time zero. A truncation tolerance of 1 (trtol, against ngspice's 7)
+* carried the bias cell's XQ3 through the rise where the run stopped on a
+* timestep too small (hbt wcs, -40 C, 3.15 V, in the roles bench).
 .option rshunt=1e12
 VCC VCC 0 pwl(0 0 5n {vdd})
-XBIAS VREF_BIAS VCC 0 bias_standin
+XBIAS ADJ VREF_BIAS VCC 0 clatch_vref_1
 * VMREF measures the base current that VREF feeds. Until 5 ns it also holds
-* VREF about 1.1 V under the stand-in's output, near zero, so that no tail
+* VREF about 1.1 V under the bias cell's output, near zero, so that no tail
 * conducts into a collector with no supply yet; the search at time zero
 * failed on that at 125 C and 150 C.
 VMREF VREF_BIAS VREF pwl(0 1.1 5n 0)
@@ -40,8 +41,9 @@ VHIGH HIGH 0 pwl(0 0 5n {vdd})
 VLOW LOW 0 pwl(0 0 5n {vdd - 0.28})
 
 * clock levels at L1
-* The level shift is not built yet, so the clock takes fixed levels one VBE
-* under L0, vdd - 0.9 V high and vdd - 1.18 V low.
+* The latches take fixed clock levels one VBE under L0, vdd - 0.9 V high and
+* vdd - 1.18 V low, the levels that signoff drives them with; the level shifts
+* below show what the library's own clock path gives.
 VCLKHIGH CLKHIGH 0 pwl(0 0 5n {vdd - 0.9})
 VCLKLOW CLKLOW 0 pwl(0 0 5n {vdd - 1.18})
 
@@ -54,6 +56,12 @@ X1A HIGH LOW Y1A Y1A_N VREF VCC1A 0 clatch_buf_1
 X1B LOW HIGH Y1B Y1B_N VREF VCC1B 0 clatch_buf_1
 X2A HIGH LOW Y2A Y2A_N VREF VCC2A 0 clatch_buf_2
 X2B LOW HIGH Y2B Y2B_N VREF VCC2B 0 clatch_buf_2
+
+* level shifts in both input states
+VM5A VCC VCC5A 0
+VM5B VCC VCC5B 0
+X5A HIGH LOW Y5A Y5A_N VREF VCC5A 0 clatch_lshift_1
+X5B LOW HIGH Y5B Y5B_N VREF VCC5B 0 clatch_lshift_1
 
 * latches transparent with D high and low, then holding a 1 and a 0
 * A holding latch is bistable and could rest on its metastable point, where
@@ -84,7 +92,7 @@ XRPROBE PROBE 0 0 rppd w=3.02u l=2.995u
 
 .control
 * write the holding latches, release them, and settle
-option method=gear
+option method=gear trtol=1
 tran 50p 45n
 let last = length(v(vcc)) - 1
 
@@ -161,6 +169,20 @@ let vce_x4d_xqh2 = v(q4d) - v(x4d.hold)
 let vce_x4d_xqc1 = v(x4d.data) - v(x4d.t)
 let vce_x4d_xqc2 = v(x4d.hold) - v(x4d.t)
 let vce_x4d_xqt = v(x4d.t) - v(x4d.s)
+let vce_x5a_xqf1 = v(vcc5a) - v(y5a)
+let vce_x5a_xqf2 = v(vcc5a) - v(x5a.ofs)
+let vce_x5a_xqs1 = v(x5a.c1) - v(x5a.e1)
+let vce_x5a_xqs2 = v(x5a.c2) - v(x5a.e2)
+let vce_x5b_xqf1 = v(vcc5b) - v(y5b)
+let vce_x5b_xqf2 = v(vcc5b) - v(x5b.ofs)
+let vce_x5b_xqs1 = v(x5b.c1) - v(x5b.e1)
+let vce_x5b_xqs2 = v(x5b.c2) - v(x5b.e2)
+let vce_xbias_xq1 = v(xbias.b)
+let vce_xbias_xq2 = v(xbias.c2) - v(xbias.e2)
+let vce_xbias_xq3 = v(xbias.c3)
+let vce_xbias_xqd3 = v(xbias.g) - v(xbias.c3)
+let vce_xbias_xqh = v(xbias.hd) - v(vref_bias)
+let vce_xbias_xqhd = v(vcc) - v(xbias.hd)
 
 * instance and device of every HBT
 set hbts = ( )
@@ -176,6 +198,9 @@ set hbts = ( $hbts x4a xqd1 x4a xqd2 x4a xqh1 x4a xqh2 x4a xqc1 x4a xqc2 x4a xqt
 set hbts = ( $hbts x4b xqd1 x4b xqd2 x4b xqh1 x4b xqh2 x4b xqc1 x4b xqc2 x4b xqt )
 set hbts = ( $hbts x4c xqd1 x4c xqd2 x4c xqh1 x4c xqh2 x4c xqc1 x4c xqc2 x4c xqt )
 set hbts = ( $hbts x4d xqd1 x4d xqd2 x4d xqh1 x4d xqh2 x4d xqc1 x4d xqc2 x4d xqt )
+set hbts = ( $hbts x5a xqf1 x5a xqf2 x5a xqs1 x5a xqs2 )
+set hbts = ( $hbts x5b xqf1 x5b xqf2 x5b xqs1 x5b xqs2 )
+set hbts = ( $hbts xbias xq1 xbias xq2 xbias xq3 xbias xqd3 xbias xqh xbias xqhd )
 
 * sort every HBT by its collector current
 * The floor applies to HBTs that carry at least 5% of the 1 mA unit tail.
@@ -256,7 +281,7 @@ if abs(released) > 1e-6
 end
 
 * supply current of each cell, per unit of tail
-let tail = vector(12) + 1e30
+let tail = vector(14) + 1e30
 let tail[0] = i(vm1a)[last] * 1000
 let tail[1] = i(vm1b)[last] * 1000
 let tail[2] = i(vm2a)[last] * 500
@@ -269,6 +294,8 @@ let tail[8] = i(vm4a)[last] * 500
 let tail[9] = i(vm4b)[last] * 500
 let tail[10] = i(vm4c)[last] * 500
 let tail[11] = i(vm4d)[last] * 500
+let tail[12] = i(vm5a)[last] * 500
+let tail[13] = i(vm5b)[last] * 500
 let tail_min_ma = vecmin(tail)
 let tail_max_ma = vecmax(tail)
 if tail_max_ma = 1e30
@@ -282,9 +309,21 @@ let tail_follow_min = vecmin(follow)
 let tail_follow_max = vecmax(follow)
 
 * base current that VREF feeds, per mA of tail
-* The bench holds 18 units: 6 in the buffers, 4 in the symmetric latches and
-* 8 in the asymmetric ones.
-let vref_ua_per_ma = i(vmref)[last] * 1e6 / (18 * tail_max_ma)
+* The bench holds 22 units: 6 in the buffers, 4 in the symmetric latches, 8
+* in the asymmetric ones and 4 in the level shifts.
+let vref_ua_per_ma = i(vmref)[last] * 1e6 / (22 * tail_max_ma)
+
+* DC offset of the level shift: Y_N under Y, high and low
+let offset = vector(2) + 1e30
+let offset[0] = v(y5a)[last] - v(y5b_n)[last]
+let offset[1] = v(y5b)[last] - v(y5a_n)[last]
+let lshift_offset_min = vecmin(offset)
+let lshift_offset_max = vecmax(offset)
+if lshift_offset_max = 1e30
+  let unread = unread + 1
+end
+let lshift_y_drop = v(vcc)[last] - v(y5a)[last]
+let lshift_yn_drop = v(vcc)[last] - v(y5b_n)[last]
 
 * print every HBT, then the figures
 if unread = 0
@@ -302,6 +341,10 @@ if unread = 0
   echo "tail_follow_min = $&tail_follow_min"
   echo "tail_follow_max = $&tail_follow_max"
   echo "vref_ua_per_ma = $&vref_ua_per_ma"
+  echo "lshift_offset_min = $&lshift_offset_min"
+  echo "lshift_offset_max = $&lshift_offset_max"
+  echo "lshift_y_drop = $&lshift_y_drop"
+  echo "lshift_yn_drop = $&lshift_yn_drop"
 else
   echo "headroom: no figures, $&unread readings failed"
 end

@@ -5,6 +5,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import cell
+
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 THERMAL_VOLTAGE = 0.02585      # kT/q at 27 C
 
@@ -141,12 +143,13 @@ def rails(template, lef_path=None):
     return budgets, vref_budget
 
 
-def cell_current(subckt, template):
+def cell_current(subckt, template, currents=None):
     """Nominal supply current of a cell in mA: one unit tail per Nx of every
-    HBT whose base sits on VREF."""
+    HBT whose base sits on VREF, and a bias cell's stated currents from VCC."""
     unit = template["bias"]["unit_tail_ma"]
-    return sum(unit * device.params["Nx"] for device in subckt.devices
-               if device.kind == "npn13G2" and device.nets["b"] == "VREF")
+    tails = sum(unit * device.params["Nx"] for device in subckt.devices
+                if device.kind == "npn13G2" and device.nets["b"] == "VREF")
+    return tails + cell.supply_current(subckt, currents or {})
 
 
 def cell_density_problem(name, current, width, template):

@@ -72,8 +72,9 @@ class Builder:
     """One cell, drawn in named steps: roles, device cells, the HBT row, the
     resistors, the outline, rails and guard, routing, pins and labels."""
 
-    def __init__(self, subckt, rules, template):
+    def __init__(self, subckt, rules, template, currents=None):
         self.subckt = subckt
+        self.stated = currents or {}
         self.rules = rules
         self.template = template
         self.layer = rules.layer
@@ -141,7 +142,7 @@ class Builder:
     # roles
     def find_roles(self, centre_single=True):
         try:
-            self.plan = place.plan(self.subckt, self.unit, centre_single)
+            self.plan = place.plan(self.subckt, self.unit, centre_single, self.stated)
         except place.PlaceError as error:
             raise LayoutError(str(error)) from None
         self.hbts = self.plan.row
@@ -165,6 +166,12 @@ class Builder:
             role = self.plan.roles[device.name]
             current = role.current_ma
             width, length = devices.resistor_width_length(device.kind, device.params)
+            for key, drawn in (("w", width), ("l", length)):
+                stated = device.params[key] * 1e9
+                if drawn % self.grid or abs(stated - drawn) > 1e-3:
+                    self.refuse(device, f"{key}={device.params[key] * 1e6:.6g}u lies off the {self.grid:g} nm "
+                                "grid, so it cannot be drawn as stated",
+                                f"make {key} a multiple of {self.grid / 1000:g} um")
             carried = (f"it carries {current:g} mA ({current * self.sizing.factor:g} mA with the corner spread and the "
                        "125 C derating); ") if current else ""
             needed = self.sizing.cuts(current, "Cont") if current else 1
@@ -373,7 +380,7 @@ class Builder:
             resistor.x = (self.anchor_x(resistor) - resistor.width // 2) // self.grid * self.grid
         group.sort(key=lambda resistor: resistor.x)
         clearance = max(devices.resistor_clearance(self.rules, resistor.device.kind) for resistor in group)
-        for _ in range(len(group)):
+        for _ in range(len(group) ** 2):
             moved = False
             for left, right in zip(group, group[1:]):
                 short = left.x + left.width + clearance - right.x
@@ -393,6 +400,17 @@ class Builder:
         inner = [resistor for resistor in self.resistors if resistor.band in ("upper", "lower")]
         left = min([self.row_left] + [resistor.x - self.resistor_gap for resistor in inner])
         right = max([self.row_right] + [resistor.x + resistor.width + self.resistor_gap for resistor in inner])
+
+        # The ring's side abuts the outer tie of the row's end device or
+        # stands a pSD space clear of its implant. A resistor that would push
+        # the side out by less than that pushes it out the whole way.
+        terminals = devices.npn13g2_terminals(1)
+        tie_enclosure = self.value("npnG2_c")
+        apart = terminals["psd"][2] - terminals["tie"][2] + self.value("pSD_b") + tie_enclosure
+        if 0 < self.row_left - left < apart:
+            left = self.row_left - apart
+        if 0 < right - self.row_right < apart:
+            right = self.row_right + apart
         self.ring_left = left - self.ring
         self.ring_right = right + self.ring
         leftmost, rightmost = self.ring_left - margin, self.ring_right + margin
@@ -408,6 +426,7 @@ class Builder:
         # wide, and wide enough that its tails stay within the rails' current per um of row
         site_width = nm(self.template["site"]["width"])
         drawn = sum(role.current_ma for role in self.plan.roles.values() if role.kind == "tail")
+        drawn += supply_current(self.subckt, self.stated)
         least = math.ceil(drawn / self.template["power"]["row_current"] * 1000)
         half = max(self.axis_x - leftmost, rightmost - self.axis_x, least // 2) + self.grid
         width = snap_up(2 * half, site_width)
@@ -776,7 +795,20 @@ def merged(pieces):
     return result
 
 
-def build(subckt, rules, template):
+def supply_current(subckt, currents):
+    """What a bias cell draws from VCC in mA: the stated currents of its
+    devices with a collector or an end there. A cell with no stated currents
+    draws through its tails only."""
+    total = 0.0
+    for device in subckt.devices:
+        on_supply = device.nets.get("c") == "VCC" if device.kind == "npn13G2" else "VCC" in (
+            device.nets["p"], device.nets["n"])
+        if on_supply:
+            total += currents.get(device.name, 0.0)
+    return total
+
+
+def build(subckt, rules, template, currents=None):
     """Lay out a current-mode cell from its schematic. Every refusal names
     the netlist file and line, the device and, where there is one, the remedy."""
-    return Builder(subckt, rules, template).build()
+    return Builder(subckt, rules, template, currents).build()

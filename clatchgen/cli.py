@@ -73,15 +73,16 @@ def command_layout(arguments):
     shape = template.load(arguments.template)
     cells = sources(arguments.cells)
     subckts = [library.read_schematic(cell_source) for cell_source in cells]
+    currents = [library.read_currents(cell_source, subckt) for cell_source, subckt in zip(cells, subckts)]
 
     for folder in sorted({home(arguments.build, cell_source) for cell_source in cells}):
         write_text_atomic(folder / "lef" / f"{shape['site']['name']}.lef", lef.site_lef(shape))
 
     built = []
-    for index, (cell_source, subckt) in enumerate(zip(cells, subckts)):
+    for index, (cell_source, subckt, stated) in enumerate(zip(cells, subckts, currents)):
         start = time.process_time()
         try:
-            drawn = cell.build(subckt, table, shape)
+            drawn = cell.build(subckt, table, shape, stated)
             text = lef.write_lef(drawn, table, shape["site"]["name"], library.lef_directions(subckt))
         except ERRORS as error:
             rest = [other.name for other in cells[index + 1:]]
@@ -243,7 +244,7 @@ def command_budget(arguments):
         subckt = library.read_schematic(cell_source)
         lef_path = home(arguments.build, cell_source) / "lef" / f"{cell_source.name}.lef"
         width = read_lef_width(lef_path, cell_source.name)
-        current = budget.cell_current(subckt, shape)
+        current = budget.cell_current(subckt, shape, library.read_currents(cell_source, subckt))
         print(f"clatchgen budget: {cell_source.name} draws {current:g} mA over {width:g} um")
         problem = budget.cell_density_problem(cell_source.name, current, width, shape)
         if problem:
@@ -286,7 +287,7 @@ def command_toggle(arguments):
         corners = toggle.clean_corners(clean, arguments.cells[0], corners)
     tasks = toggle.tasks_for(arguments.cells or toggle.LATCHES, corners, arguments.build, arguments.schematic)
     body = toggle.read_text(arguments.deck, "the bench")
-    stand_in = toggle.read_text(arguments.stand_in, "the bias stand-in")
+    bias = toggle.read_bias(arguments.bias)
     spiceinit = toggle.read_text(Path(pdk_root()) / toggle.KIT / "libs.tech/ngspice/.spiceinit", "the kit's .spiceinit")
 
     # bisect every latch and corner on the pool
@@ -298,7 +299,7 @@ def command_toggle(arguments):
     scratch = Path(arguments.build) / "toggle" / "runs"
     shutil.rmtree(scratch, ignore_errors=True)
     start = time.monotonic()
-    rows = toggle.measure(tasks, settings, body, stand_in, spiceinit, workers=arguments.jobs, scratch=scratch)
+    rows = toggle.measure(tasks, settings, body, bias, spiceinit, workers=arguments.jobs, scratch=scratch)
     seconds = time.monotonic() - start
     for row in rows:
         print(f"clatchgen toggle: {row['cell']} {row['corner']} ({row['netlist']}): {row['toggle_ghz']} GHz, "
@@ -452,8 +453,9 @@ def make_parser():
                                     "signoff/clatchgen.limits.toml)")
     toggle_parser.add_argument("--deck", default="benches/toggle/toggle.sp",
                                help="the divider bench (default benches/toggle/toggle.sp)")
-    toggle_parser.add_argument("--stand-in", default="benches/bias_standin.sp",
-                               help="the bias stand-in that feeds VREF (default benches/bias_standin.sp)")
+    toggle_parser.add_argument("--bias", default="cells/clatch_vref_1.spice",
+                               help="netlist of the bias cell that feeds VREF, copied into every run (default "
+                                    "cells/clatch_vref_1.spice)")
     toggle_parser.add_argument("--build", default="build",
                                help="folder that holds extracted/ and takes toggle/runs/ (default build)")
     toggle_parser.add_argument("--output", default=TOGGLE_TABLE,

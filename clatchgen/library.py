@@ -6,13 +6,15 @@ import yaml
 
 from . import liberty, netlist
 
-CELLS = ("clatch_buf_1", "clatch_buf_2", "clatch_latch_sym_1", "clatch_latch_asym_1")
+CELLS = ("clatch_buf_1", "clatch_buf_2", "clatch_latch_sym_1", "clatch_latch_asym_1", "clatch_lshift_1",
+         "clatch_vref_1")
 CELL_FOLDER = Path("cells")
 
 SUPPLIES = {"VCC": "primary_power", "VEE": "primary_ground"}
 LEVELS = ("L0", "L1")
 PIN_KEYS = {"direction", "level", "function", "capacitance", "bias"}
 LATCH_KEY = "latch"
+CURRENTS_KEY = "currents"
 LATCH_FORM = "latch: {enable: CLK, data_in: D}"
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 
@@ -65,17 +67,39 @@ def read_schematic(cell_source):
 def circuit_directions(subckt):
     """LEF direction of each port from what it reaches: HBT bases only is an
     input, a collector or emitter an output (a latch's outputs also feed its
-    own holding pair), resistors only inout."""
+    own holding pair, and an offset resistor may stand between), resistors
+    that lead to no HBT inout."""
     directions = {}
     for port in subckt.ports:
         if port in SUPPLIES:
             directions[port] = "inout"
             continue
         terminals = {terminal for device, terminal in netlist.devices_on(subckt, port) if device.kind == "npn13G2"}
+        if not terminals:
+            terminals = behind_resistors(subckt, port)
         driven = bool(terminals & {"c", "e"})
         driving = "b" in terminals
         directions[port] = "output" if driven else "input" if driving else "inout"
     return directions
+
+
+def behind_resistors(subckt, port):
+    """The HBT terminals that a port reaches through resistors alone, short
+    of the rails: an offset resistor after a follower leads to an emitter,
+    which makes the port an output, and a trim resistor into a reference
+    node to a base, which makes it an input."""
+    reached, frontier, terminals = {port}, [port], set()
+    while frontier:
+        net = frontier.pop()
+        for device, terminal in netlist.devices_on(subckt, net):
+            if device.kind == "npn13G2":
+                terminals.add(terminal)
+                continue
+            for other in (device.nets["p"], device.nets["n"]):
+                if other not in reached and other not in SUPPLIES and other != "VREF":
+                    reached.add(other)
+                    frontier.append(other)
+    return {"e"} if "e" in terminals else terminals & {"b"}
 
 
 def lef_directions(subckt):
@@ -101,6 +125,8 @@ def read_pins(cell_source, subckt):
     pins = dict(pins)
     has_latch = LATCH_KEY in pins and LATCH_KEY not in subckt.ports
     latch = pins.pop(LATCH_KEY) if has_latch else None
+    if CURRENTS_KEY not in subckt.ports:
+        check_currents(path, pins.pop(CURRENTS_KEY, {}), subckt)
 
     # every signal port stated, nothing else
     stated = {}
@@ -121,6 +147,37 @@ def read_pins(cell_source, subckt):
         latch = check_latch(path, latch, stated, subckt)
     check_functions(path, stated, latch)
     return PinStatement(stated, latch)
+
+
+def read_currents(cell_source, subckt):
+    """The currents in mA that a bias cell's pin statement gives its devices,
+    or none where there is no statement or no such key."""
+    path = cell_source.pins
+    if not path.is_file():
+        return {}
+    try:
+        pins = yaml.safe_load(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise CellError(f"{path}: cannot read: {error}") from None
+    except yaml.YAMLError as error:
+        raise CellError(f"{path}: not YAML: {error}") from None
+    if not isinstance(pins, dict) or CURRENTS_KEY in subckt.ports:
+        return {}
+    return check_currents(path, pins.get(CURRENTS_KEY, {}), subckt)
+
+
+def check_currents(path, currents, subckt):
+    """Each stated current names a device of the cell and is a positive number of mA."""
+    where = f"{path}: {CURRENTS_KEY}"
+    if not isinstance(currents, dict):
+        raise CellError(f"{where}: not a mapping of device names to mA")
+    names = {device.name for device in subckt.devices}
+    for name, value in currents.items():
+        if name not in names:
+            raise CellError(f"{where}: {name} is no device of {subckt.name}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CellError(f"{where}: {name} {value!r} is not a positive number of mA")
+    return dict(currents)
 
 
 def check_pin(path, pin, info, allowed):

@@ -14,7 +14,7 @@ class PlaceError(ValueError):
 
 @dataclass
 class Role:
-    kind: str               # pair, tail, diode, follower; load, degeneration, sink, series
+    kind: str               # pair, tail, diode, follower, helper, bias; load, degeneration, sink, series
     level: int = 0          # HBT junctions above the tail, 0 for the tail itself
     partner: str = ""       # the mirrored device, for pairs and mirrored followers
     current_ma: float = 0.0
@@ -36,12 +36,32 @@ def refuse(subckt, device, problem):
     raise PlaceError(f"{place}: {problem}")
 
 
-def find_roles(subckt, unit_ma=1.0):
-    """Give every device a role and a current, or stop naming the device and why."""
+def find_roles(subckt, unit_ma=1.0, currents=None):
+    """Give every device a role and a current, or stop naming the device and why.
+    CURRENTS holds the stated current in mA of a bias cell's devices."""
+    currents = currents or {}
     hbts = [device for device in subckt.devices if device.kind == "npn13G2"]
     resistors = [device for device in subckt.devices if device.kind in ("rsil", "rppd")]
     roles = {}
     check_nets(subckt)
+
+    # A cell with an HBT whose emitter drives VREF is a bias cell. Its
+    # reference devices fit none of the current-mode roles and carry no unit
+    # of tail, so they are drawn as single devices at their stated currents.
+    bias_cell = any(device.nets["e"] == BIAS for device in hbts)
+    names = {device.name for device in subckt.devices}
+    for name in currents:
+        if name not in names:
+            refuse(subckt, None, f"a current is stated for {name}, which is no device of {subckt.name}")
+    if currents and not bias_cell:
+        refuse(subckt, None, f"currents are stated, but no HBT drives {BIAS}; a current-mode cell takes its "
+               "currents from its tails")
+
+    def stated(device, role):
+        if device.name not in currents:
+            refuse(subckt, device, f"{role} of a bias cell with no stated current; state it in mA under currents "
+                   "in the pin statement")
+        return currents[device.name]
 
     # transistors with a role of their own
     for device in hbts:
@@ -50,10 +70,15 @@ def find_roles(subckt, unit_ma=1.0):
             refuse(subckt, device, f"substrate is on {nets['bn']}, not {GROUND}")
         if nets["e"] == nets["c"]:
             refuse(subckt, device, f"collector and emitter are both on {nets['c']}, which shorts it")
-        if nets["e"] in (SUPPLY, BIAS):
+        if nets["e"] == SUPPLY:
             refuse(subckt, device, f"emitter on {nets['e']}; the generator draws current-mode stages whose "
                    f"emitters lead down to {GROUND}")
-        if nets["b"] == BIAS:
+        if nets["e"] == BIAS:
+            if BIAS in (nets["b"], nets["c"]):
+                refuse(subckt, device, f"emitter on {BIAS} with its {'base' if nets['b'] == BIAS else 'collector'} "
+                       f"there too; a device that drives {BIAS} is a beta helper, fed from another net")
+            roles[device.name] = Role("helper", current_ma=stated(device, "beta helper"))
+        elif nets["b"] == BIAS:
             roles[device.name] = Role("tail")
         elif nets["b"] == nets["c"]:
             roles[device.name] = Role("diode")
@@ -66,6 +91,9 @@ def find_roles(subckt, unit_ma=1.0):
         if device.name not in roles:
             by_emitter.setdefault(device.nets["e"], []).append(device)
     for emitter, group in by_emitter.items():
+        if bias_cell and len(group) == 1:
+            roles[group[0].name] = Role("bias", current_ma=stated(group[0], "reference device"))
+            continue
         if len(group) != 2:
             names = " and ".join(device.name for device in group)
             refuse(subckt, group[0], f"{names} share emitter net {emitter} where a differential pair has exactly two "
@@ -108,7 +136,9 @@ def find_roles(subckt, unit_ma=1.0):
     # every pair and diode must hang from a tail
     for device in hbts:
         role = roles[device.name]
-        if role.kind in ("pair", "diode") and device.name not in levels:
+        if role.kind == "diode" and bias_cell and device.name not in levels:
+            role.current_ma = stated(device, "diode")
+        elif role.kind in ("pair", "diode") and device.name not in levels:
             refuse(subckt, device, f"its emitter net {device.nets['e']} reaches no tail (an HBT with base on "
                    f"{BIAS}), so no current source feeds this {role.kind}")
         role.level = levels.get(device.name, 0)
@@ -128,6 +158,10 @@ def find_roles(subckt, unit_ma=1.0):
         role = roles[device.name]
         if role.kind == "tail" and device.nets["c"] not in net_current:
             net_current[device.nets["c"]] = role.current_ma
+        if role.kind in ("bias", "helper") or (role.kind == "diode" and device.name not in levels):
+            for terminal in ("c", "e"):
+                net = device.nets[terminal]
+                net_current[net] = max(net_current.get(net, 0.0), role.current_ma)
 
     # resistors by their ends
     for device in resistors:
@@ -141,6 +175,8 @@ def find_roles(subckt, unit_ma=1.0):
             refuse(subckt, device, f"it runs from {SUPPLY} straight to {GROUND}, which no current-mode stage needs")
         other = [net for net in ends if net not in RAILS]
         current = max([net_current.get(net, 0.0) for net in other] or [0.0])
+        if bias_cell:
+            current = stated(device, "resistor")
         if SUPPLY in ends:
             kind = "load"
         elif GROUND in ends:
@@ -166,9 +202,9 @@ def check_nets(subckt):
             refuse(subckt, device, f"net {net} reaches this device only and nothing else, so it dangles")
 
 
-def plan(subckt, unit_ma=1.0, centre_single=True):
+def plan(subckt, unit_ma=1.0, centre_single=True, currents=None):
     """Roles, the HBT row mirrored about its axis, and where each resistor stands."""
-    roles, net_current = find_roles(subckt, unit_ma)
+    roles, net_current = find_roles(subckt, unit_ma, currents)
     by_name = {device.name: device for device in subckt.devices}
     hbts = [device for device in subckt.devices if device.kind == "npn13G2"]
     ports = list(subckt.ports)

@@ -21,7 +21,9 @@ KIT = "ihp-sg13g2"
 SECTIONS = ("typ", "bcs", "wcs")
 DECK = "toggle.sp"
 LATCH_FILE = "latch.spice"
-STAND_IN_FILE = "bias_standin.sp"
+BIAS = "clatch_vref_1"
+BIAS_PORTS = ("VREF_ADJ", "VREF", "VCC", "VEE")
+BIAS_FILE = "bias.spice"
 WAVEFORM = "toggle.data"
 OUTPUTS = ("v(q)", "v(q_n)")
 FIELDS = ["cell", "corner", "netlist", "toggle_ghz", "resolution_ghz", "steps", "clock_pp_v"]
@@ -156,6 +158,15 @@ def read_corners(path):
 
 def read_latch(path, cell):
     """A latch netlist's text, once its .subckt line names CELL with the latch's ports in order."""
+    return read_subckt(path, cell, PORTS)
+
+
+def read_bias(path):
+    """The bias cell's netlist text, once its .subckt line names it with its ports in order."""
+    return read_subckt(path, BIAS, BIAS_PORTS)
+
+
+def read_subckt(path, cell, ports):
     path = Path(path)
     try:
         text = path.read_text()
@@ -168,10 +179,10 @@ def read_latch(path, cell):
         words = line.split()
         if not words or words[0].lower() != ".subckt" or len(words) < 2 or words[1].lower() != cell.lower():
             continue
-        ports = tuple(word.upper() for word in words[2:] if "=" not in word)
-        if ports != PORTS:
+        found = tuple(word.upper() for word in words[2:] if "=" not in word)
+        if found != ports:
             raise ToggleError(f"{path}: .subckt {cell} has the ports {' '.join(words[2:])}, where the bench "
-                              f"connects {' '.join(PORTS)}")
+                              f"connects {' '.join(ports)}")
         return text
     raise ToggleError(f"{path}: holds no .subckt {cell}")
 
@@ -192,7 +203,7 @@ def deck_text(body, cell, corner, settings, frequency):
         f".lib cornerRES.lib res_{corner.res}",
         f".lib cornerCAP.lib cap_{corner.cap}",
         f".include {LATCH_FILE}",
-        f".include {STAND_IN_FILE}",
+        f".include {BIAS_FILE}",
         f".temp {corner.temp:g}",
         ".param " + " ".join(f"{name}={value:.12g}" for name, value in parameters.items()),
         ".subckt toggle_latch " + " ".join(PORTS),
@@ -202,12 +213,12 @@ def deck_text(body, cell, corner, settings, frequency):
     return "\n".join(lines + body.splitlines()[1:]) + "\n"
 
 
-def make_job(task, settings, body, stand_in, spiceinit, frequency_ghz, ngspice="ngspice"):
+def make_job(task, settings, body, bias, spiceinit, frequency_ghz, ngspice="ngspice"):
     frequency = frequency_ghz * 1e9
     files = {
         DECK: deck_text(body, task.cell, task.corner, settings, frequency),
         LATCH_FILE: task.netlist,
-        STAND_IN_FILE: stand_in,
+        BIAS_FILE: bias,
         ".spiceinit": spiceinit,
     }
     name = f"{task.cell}_{task.corner.name}_{frequency_ghz:.4f}GHz"
@@ -377,7 +388,7 @@ class Chain:
     error: str = ""
 
 
-def measure(tasks, settings, body, stand_in, spiceinit, workers=2, scratch=None, executor=None, ngspice="ngspice",
+def measure(tasks, settings, body, bias, spiceinit, workers=2, scratch=None, executor=None, ngspice="ngspice",
             report=print):
     """Bisect every task's toggle rate, with at most WORKERS runs at a time,
     and return one row a task. A task that fails lets the others finish and
@@ -389,7 +400,7 @@ def measure(tasks, settings, body, stand_in, spiceinit, workers=2, scratch=None,
     running = {}
 
     def submit(chain, role, frequency):
-        job = make_job(chain.task, settings, body, stand_in, spiceinit, frequency, ngspice)
+        job = make_job(chain.task, settings, body, bias, spiceinit, frequency, ngspice)
         running[executor.submit(run_job, job, scratch)] = (chain, role, frequency)
 
     try:

@@ -39,9 +39,10 @@ specification's 1.6 V.
      - high
      - One or two diodes or a resistor in the helper's collector, with a bleed current large beside the block's base
        current.
-     - Covered at the prototype level. ``benches/template/vref.sp`` puts a diode-connected npn13G2 in the helper's
-       collector and a bleed of at least 0.8 mA beside it, and the sweep's ``vref_vce_max`` row gives 1.3591 V at
-       worst (hbt bcs, res wcs, 150 C, 3.15 V). The headroom bench on ``clatch_vref_1`` will cover the cell.
+     - ``clatch_vref_1`` puts the diode-connected npn13G2 XQHD in its helper's collector, and the helper feeds about
+       0.9 mA into the reference branches beside the block's base current. ``benches/headroom.sp`` takes every HBT of
+       the bias cell into ``vce_max`` and ``vce_min``: over the sweep the helper reaches 1.3539 V (hbt bcs, res wcs,
+       150 C, 3.15 V), the highest VCE of the library (doc/bias.rst).
    * - R3 A pair driven from followers exceeds the VCE limit
      - The off side of the output buffer's pair sees two VBE, 1.79 V at tt and 1.92 V at -40 C, wcs.
      - high
@@ -123,7 +124,10 @@ specification's 1.6 V.
        100 mV below.
      - medium
      - The trim input VREF_ADJ injects current into the reference node through a series resistor.
-     - Not yet covered. The bias bench rows at plus and minus 20% trim on ``clatch_vref_1`` will cover it.
+     - ``clatch_vref_1`` takes its trim through a 5.5 kohm resistor into the reference node C2. The rows
+       ``bias_trim_up``, ``bias_trim_down`` and ``bias_trim_current`` of ``benches/bias.sp`` hold the tails to at
+       least 1.2 and at most 0.8 of the untrimmed tail at the ends of the range (VEE and VEE + 1.7 V) and the pin's
+       current to 250 uA. Over the sweep they give 1.2349, 0.7218 and 200.8 uA at worst.
    * - R13 Metal5 straps cannot cross the rows
      - The kit's technology LEF makes Metal5 horizontal, and pdngen stops with PDN-0179.
      - medium
@@ -165,7 +169,10 @@ specification's 1.6 V.
      - medium
      - The mirror is fed from a supply-independent reference, and the template study states the limit met, with 10%
        as the goal.
-     - Not yet covered. The bias bench on ``clatch_vref_1`` over the sweep will cover it.
+     - ``clatch_vref_1`` takes its reference from a delta-VBE cell and XQ3's VBE, with a supply-cancelling resistor
+       from VCC, so no reference current follows the supply. The tail over the current that 0.28 V drives through a
+       lone load stays within 0.9786 and 1.0418 over the sweep (rows ``tail_follow_low`` and ``tail_follow_high``),
+       which meets the 10% goal.
    * - C1 The block's level-shift rule shifts the dividers' clocks twice
      - Input buffer, ``clatch_lshift_1`` and the followers of ``clatch_div2_1`` put the clock pair's emitters at
        VCC - 3 VBE, which is 0.31 V at 3.0 V, 27 C and about 0 V at 2.85 V, -40 C, where the tail needs about 0.2 V.
@@ -182,8 +189,9 @@ specification's 1.6 V.
      - high
      - The template states the swing window (0.25 V to 0.3075 V) and a nominal swing of 0.28 V. The bias holds the
        swing: a set voltage across an rppd of the loads' size sets the tail current.
-     - ``benches/bias_standin.sp`` stands in for the bias cell in the benches and the fixture. The rows ``vce_min``,
-       ``swing``, ``swing_low`` and ``swing_high`` hold over the sweep (``doc/studies/sweep.rst``).
+     - ``clatch_vref_1`` biases every bench and the fixture of the logic checks. The rows ``vce_min``, ``swing``,
+       ``swing_low`` and ``swing_high`` hold over the sweep (``doc/studies/sweep.rst``): ``vce_min`` 0.4697 V and a
+       swing of 0.2684 V to 0.2916 V.
    * - T2 A low-density reading pair fails the floor
      - An Nx 2 reading pair on a 1 mA tail lowers its VBE by 41 mV, and its VCE falls to 0.435 V at tt, 150 C and
        3.15 V.
@@ -210,7 +218,9 @@ specification's 1.6 V.
      - ``tests/faults/tail_contact.patch`` was made again against the general generator in the commit that brought
        it, and ``signoff run`` catches it by ``lvs``. The toggle fault compares with ``build/toggle/toggle.csv``,
        which ``make toggle`` measures before ``signoff run``, and ``clatchgen toggle --committed`` holds
-       ``doc/reports/toggle.csv`` equal to it. Its threshold is two steps of the bisection.
+       ``doc/reports/toggle.csv`` equal to it. Its threshold is two steps of the bisection. With ``clatch_vref_1`` in
+       place of the stand-in the table was measured again (``make toggle``) and came out the same, and the commit that
+       brought the bias cell made ``nx_exchange_lvs.patch`` again against the changed generator.
    * - T5 A 10% tail-current limit fails from the resistor spread alone
      - A reference of npn13G2 and resistors is a voltage over a resistor, so cornerRES alone moves the tail by +11.1%
        and -9.1%.
@@ -219,4 +229,6 @@ specification's 1.6 V.
        the sheet resistance (0.9 to 1.1 of the current that 0.28 V drives through a lone load). The trim gets its own
        rows.
      - The rows ``swing_low``, ``swing_high``, ``tail_follow_low`` and ``tail_follow_high`` of
-       ``signoff/headroom.toml`` at both CI corners and over the sweep. The trim rows come with ``clatch_vref_1``.
+       ``signoff/headroom.toml`` at both CI corners and over the sweep, with ``clatch_vref_1`` as the bias: the swing
+       stays within 4.2% of 0.28 V. The trim rows ``bias_trim_up``, ``bias_trim_down`` and ``bias_trim_current`` of
+       ``benches/bias.sp`` judge the trim at the same points.

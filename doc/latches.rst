@@ -37,7 +37,7 @@ VBE under the data, so the tail sees the supply less two VBE and its degeneratio
      -
 
 A latch clocked from collector level would saturate its clock pair, so a divider puts a level shift in front of the
-clock inputs.
+clock inputs (``clatch_lshift_1``, section Level shift below).
 
 Sizes
 -----
@@ -89,7 +89,9 @@ The maximum toggle rate is the highest clock frequency at which two copies of th
 master-slave divide-by-two, divide by exactly two over 32 clock cycles. The clock is a sine of 0.28 V peak to peak on
 each clock pin at L1, and the search is a bisection of eight steps between 10 GHz and 202 GHz (0.75 GHz resolution,
 each figure the highest frequency that divided). The table is ``doc/reports/toggle.csv``, written by
-``clatchgen toggle`` in ``make toggle``.
+``clatchgen toggle`` in ``make toggle``. The figures below come from the ``make toggle`` run of 2026-12-20 with
+``clatch_vref_1`` feeding VREF. They equal those measured before with the ideal bias stand-in, because the bias cell
+moves the unit tail by about 1%, less than one step of the bisection.
 
 .. list-table:: Maximum toggle rate, GHz
    :header-rows: 1
@@ -143,3 +145,154 @@ floats. Conducting, every latch HBT stays above the 0.45 V floor, which the ``vc
    * - tail XQT
      - 0.7339 to 1.1915
      - 0.7337 to 1.1912
+
+Level shift
+-----------
+
+``clatch_lshift_1`` takes a clock pair at L0 and hands it to the latches' clock inputs at L1. Each input drives an
+Nx 1 emitter follower, and an npn13G2 sink on VREF with a degeneration rppd of the loads' size pulls one unit of
+current, 1 mA, from each. Y follows A and Y_N follows A_N, one VBE under. Both paths have the same followers at the
+same current density. The only difference is the rppd ``XROFS`` (w 5.5 um, l 1 um, 60 ohm at tt) between the emitter
+of the A_N follower and Y_N, which puts Y_N a further 60 mV under Y. Y_N drives the latches' CLK_N, the holding side,
+so the lower CLK_N shortens the hold phase and lengthens the reading phase. This is the level shift block of the
+110 GHz static divider in SiGe bipolar technology, which gives the DC offset by a resistor in the first follower of
+the Clk_n path.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - A, A_N
+     - input
+     - L0 (high at VCC, low 0.28 V under it)
+     - clock pair from collector level
+   * - Y
+     - output
+     - L1 (one VBE under A)
+     - A, to the latches' CLK
+   * - Y_N
+     - output
+     - L1, 60 mV under Y
+     - !A, to the latches' CLK_N
+   * - VREF
+     - bias input
+     -
+     - sink bias, fed by the bias cell through the VREF rail
+   * - VCC, VEE
+     - supply
+     -
+     -
+
+The bias sets the follower current near 0.28 V over a load, so the offset is about 0.28 V times the ratio of ``XROFS``
+to a load, two rppd, and stays nearly flat while the sheet resistance, the current and VBE move. It drifts a little
+because the bias cell's current strays from 0.28 V over a load and because the head resistance of an rppd, which has its
+own temperature coefficient and no process corner, is 21% of ``XROFS`` and 8% of a load. The length of ``XROFS`` is a
+whole number of microns, the only lengths on the 5 nm grid that stay on it when drawn 1.5% longer, as the planted fault
+``offset_resistor_length`` draws it, and 1.5% lies clearly past LVS's 1% size tolerance.
+
+.. list-table:: Output levels and offset, V, from
+   ``tests/test_lshift.py::test_headroom_and_offset_over_the_sweep`` (schematic, biased by ``clatch_vref_1``
+   untrimmed, A at VCC and at VCC - 0.28 V, unloaded outputs)
+   :header-rows: 1
+
+   * - figure
+     - tt (3.0 V, 27 C)
+     - slow (2.85 V, 125 C, wcs)
+   * - Y high
+     - 2.1217 (VCC - 0.8783)
+     - 2.0414 (VCC - 0.8086)
+   * - Y low
+     - 1.8446 (VCC - 1.1554)
+     - 1.7641 (VCC - 1.0859)
+   * - Y_N high
+     - 2.0611 (VCC - 0.9389)
+     - 1.9837 (VCC - 0.8663)
+   * - Y_N low
+     - 1.7845 (VCC - 1.2155)
+     - 1.7067 (VCC - 1.1433)
+   * - offset, Y less Y_N, high and low
+     - 0.0606 and 0.0601
+     - 0.0577 and 0.0573
+
+Over the sweep of ``cornerHBT`` and ``cornerRES`` (typ, bcs, wcs each), -40 C to 150 C and 2.85 V to 3.15 V, the same
+run gives an offset of 57.0 mV (hbt wcs, res wcs, 150 C, 2.85 V) to 62.6 mV (hbt bcs, res bcs, -40 C, 3.15 V), inside
+the rows ``lshift_offset_low`` and ``lshift_offset_high`` (50 mV to 70 mV) of ``signoff/headroom.toml``. At tt the
+clock pair of a latch sees 0.337 V while reading (Y high over Y_N low) and 0.217 V while holding (Y_N high over Y
+low). ``tests/test_lshift.py::test_levels_match_hand_calculation`` holds the tt levels to VCC less the VBE of one
+npn13G2 at 0.28 V over a load (0.998 mA), less 0.28 V for the low levels, and less the current times ``XROFS`` (59.8 mV)
+for Y_N, within 5 mV. They agree within 1.6 mV (Y_N high), since the bias cell sets the current a little off 0.28 V
+over a load; on the ideal bias stand-in that preceded the bias cell, which set exactly that, they agreed within
+0.5 mV.
+
+Sink headroom
+~~~~~~~~~~~~~
+
+A sink straight under its output would see the output less its degeneration drop, up to about 2.1 V (the highest VCE
+below and the 0.78 V that the collector resistor drops), past the 1.6 V limit. As in the follower prototype
+(``benches/template/follower.sp``), a level-shift resistor stands in the sink's collector: three rppd of w 3.02 um and l
+2.745 um, 259 ohm each and 777 ohm or 2.77 loads in all. The Y_N sink stands a further offset lower than the Y sink.
+2.77 loads centre the span of both sinks in the window of 0.45 V to 1.4 V. Three loads (840 ohm) left the Y_N sink at
+0.4614 V at hbt wcs, res bcs, -40 C, 2.85 V, 11 mV over the floor, and 2 2/3 loads (747 ohm) brought the Y sink to
+1.3543 V at hbt bcs, res wcs, 150 C, 3.15 V, 46 mV under the stretch limit (the same sweep on a schematic with those
+resistors, biased by the ideal stand-in that preceded the bias cell; with 2.77 loads that run gave 0.5219 V to
+1.3247 V).
+
+.. list-table:: VCE, V, from ``tests/test_lshift.py::test_headroom_and_offset_over_the_sweep`` (schematic, biased
+   by ``clatch_vref_1`` untrimmed, each HBT with A high and with A low)
+   :header-rows: 1
+
+   * - device
+     - tt, A high / A low
+     - slow, A high / A low
+     - lowest over the sweep
+     - highest over the sweep
+   * - follower XQF1 (Y)
+     - 0.8783 / 1.1554
+     - 0.8086 / 1.0859
+     - 0.7551 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 1.2258 (hbt wcs, res bcs, -40 C, 3.15 V)
+   * - follower XQF2 (Y_N)
+     - 1.1553 / 0.8782
+     - 1.0858 / 0.8085
+     - 0.7551 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 1.2257 (hbt wcs, res bcs, -40 C, 3.15 V)
+   * - sink XQS1 (Y)
+     - 1.0504 / 0.7810
+     - 0.9948 / 0.7242
+     - 0.5843 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.3153 (hbt bcs, res wcs, 150 C, 3.15 V)
+   * - sink XQS2 (Y_N)
+     - 0.7225 / 0.9915
+     - 0.6682 / 0.9385
+     - 0.5257 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.2576 (hbt bcs, res wcs, 150 C, 3.15 V)
+
+Every HBT conducts in both states. The tightest margins are 76 mV over the floor on the Y_N sink and 85 mV under the
+stretch limit on the Y sink.
+
+.. list-table:: Input capacitance, pF, from ``benches/char/capacitance_lshift.sp`` (schematic, tt, biased by
+   ``clatch_vref_1`` untrimmed, outputs unloaded)
+   :header-rows: 1
+
+   * - pin
+     - charge over the 0.28 V step
+     - small-signal at 1 GHz, mean over the step
+   * - A
+     - 0.00187
+     - 0.00187
+   * - A_N
+     - 0.00187
+     - 0.00187
+   * - VREF
+     -
+     - 0.0158
+
+A and A_N see mostly the follower's base-collector capacitance, since its emitter follows the base. VREF sees about four
+times a buffer tail's 0.0037 pF (``benches/char/capacitance.sp``): each sink's collector swings against its base by
+about 777 ohm over the 0.31 kohm of degeneration and emitter, 2.5 times, which multiplies its base-collector
+capacitance. The pin statement ``cells/clatch_lshift_1.pins.yaml`` carries 0.0019 pF for A and A_N and 0.0158 pF for
+VREF. On the ideal bias stand-in that preceded the bias cell the same bench gave 0.0157 pF for VREF and the same
+figures for A and A_N.

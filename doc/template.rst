@@ -87,16 +87,15 @@ matches the loads, so the degeneration voltage equals the swing.
 
 A conducting pair transistor sits at one VBE less the swing, whatever the supply, so the swing has a window. It must
 be at least 0.25 V (the specification's swing row), and at most the lowest VBE of a conducting pair transistor less
-the 0.45 V floor. That VBE is lowest at hbt bcs, res wcs, 150 C and 3.15 V, where the sweep gives 0.7575 V
-(``vce_min`` 0.4747 V plus the swing 0.2828 V), so the window is 0.25 V to 0.3075 V. The nominal swing is 0.28 V,
-which leaves 30 mV to the floor and 27 mV to the ceiling.
+the 0.45 V floor. That VBE is lowest at hbt bcs, res wcs, 150 C and 3.15 V, where the sweep gives 0.7600 V for the
+conducting pair transistor of ``clatch_buf_2`` (VCE 0.4697 V plus its swing 0.2903 V), so the window is 0.25 V to
+0.3100 V. The nominal swing is 0.28 V, which leaves 30 mV to the floor and 30 mV to the ceiling.
 
-The bias holds the swing rather than the current. A set voltage across an rppd of the loads' size sets the reference
-current, and every unit tail mirrors it, so the tail follows the loads' sheet resistance and temperature, and the
-swing stays at the set voltage. Until ``clatch_vref_1`` is built, ``benches/bias_standin.sp`` stands in for it in
-every bench and in the fixture of the logic checks: 0.28 V across a load-size rppd, copied by an ideal current mirror
-into a diode-connected npn13G2 over a tail-size resistor, with an ideal buffer in place of the beta helper. The bias
-rows of ``signoff/headroom.toml`` hold the result at both CI corners and over the sweep.
+The bias holds the swing rather than the current. The bias cell ``clatch_vref_1`` (doc/bias.rst) sets VREF one unit
+tail's VBE above about 0.28 V, so every unit tail drops 0.28 V across its degeneration and carries 0.28 V over a load.
+The tail then follows the loads' sheet resistance and temperature, and the swing stays near 0.28 V. The bias cell
+feeds every bench and the fixture of the logic checks, and the bias rows of ``signoff/headroom.toml`` hold the result
+at both CI corners and over the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +105,13 @@ rows of ``signoff/headroom.toml`` hold the result at both CI corners and over th
      - worst over the sweep
    * - ``swing_low``, ``swing_high``
      - 0.266 V to 0.294 V (nominal 0.28 V, plus or minus 5%)
-     - 0.2770 V (hbt wcs, res bcs, -40 C, 2.85 V) to 0.2839 V (hbt bcs, res bcs, 150 C, 3.15 V)
+     - 0.2684 V (hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
    * - ``tail_follow_low``, ``tail_follow_high``
      - 0.9 to 1.1 of the current that 0.28 V drives through a lone load at the same corner
-     - 0.9894 to 1.0169
+     - 0.9786 to 1.0418
    * - ``vref_base``
      - at most 6.0 uA of VREF current per mA of tail
-     - 5.722 uA (hbt wcs, res bcs, 150 C, 3.15 V)
+     - 5.710 uA (hbt wcs, res bcs, 150 C, 3.15 V)
 
 Headroom
 --------
@@ -123,9 +122,10 @@ of the unit tail. An idle HBT, such as the off side of a pair or the idle upper 
 own and is not held to the floor. The 1.4 V minimum BVCEO is a stretch row.
 
 Each device role of the library has a prototype stage in ``benches/template/``, simulated on its schematic by the
-bench ``roles`` of the sweep with the bias stand-in. These prototypes fix the topology that the latches, the level
-shift, the bias cell and the output buffer will use. The buffers themselves are judged on their extracted netlists by
-``benches/headroom.sp``.
+bench ``roles`` of the sweep, biased by ``clatch_vref_1``. These prototypes fixed the topology that the latches, the
+level shift and the output buffer use. The reference mirror prototype takes its reference current from an ideal
+mirror and stays as the study that chose the collector diode of the beta helper; the bias cell itself departs from
+it (doc/bias.rst). The cells themselves are judged on their extracted netlists by ``benches/headroom.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -137,39 +137,39 @@ shift, the bias cell and the output buffer will use. The buffers themselves are 
      - idle HBTs
    * - buffer (``clatch_buf_1``, ``clatch_buf_2``, extracted)
      - one-level pair at L0 on a stack diode of the tail's Nx
-     - 1.3506 V, tail
-     - 0.4747 V, on-side pair
-     - 0.7577 V
+     - 1.3415 V, tail
+     - 0.4697 V, on-side pair
+     - 0.7579 V (3.15 V in place of 2.85 V)
    * - buffer stage prototype
      - as the buffers
-     - 1.3506 V, tail
-     - 0.4751 V, on-side pair
-     - 0.7566 V
+     - 1.3414 V, tail
+     - 0.4704 V, on-side pair
+     - 0.7568 V (2.85 V)
    * - latch stage
      - data and holding pairs at L0 on a clock pair at L1, tail and degeneration directly below
-     - 1.3509 V, tail
-     - 0.4765 V, holding pair
-     - 0.1956 V, idle holding pair
+     - 1.3417 V, tail
+     - 0.4718 V, holding pair
+     - 0.1848 V, idle holding pair
    * - emitter follower, L0 to L1
      - Nx 1 follower at one unit, npn13G2 sink on VREF with 2 2/3 loads of level-shift resistor in its collector
-     - 1.3499 V, sink
-     - 0.6119 V, sink with the input low (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.3259 V, sink
+     - 0.5968 V, sink with the input low (hbt wcs, res wcs, -40 C, 2.85 V)
      - none
    * - Vref mirror
      - reference device with two loads in its collector, beta helper with a diode-connected npn13G2 in its
        collector, a bleed of four loads
-     - 1.3591 V, beta helper
-     - 0.6663 V, beta helper (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.3588 V, beta helper
+     - 0.6658 V, beta helper (hbt wcs, res bcs, -40 C, 2.85 V)
      - none
    * - output pair from followers
      - Nx 1 pair at L1, a diode-connected npn13G2 in each collector
-     - 1.3484 V, tail
-     - 0.4779 V, on-side pair
-     - 0.4802 V, off-side collector diode
+     - 1.3392 V, tail
+     - 0.4732 V, on-side pair
+     - 0.4756 V, off-side collector diode
 
 Unless the table says otherwise, every highest and lowest value falls at hbt bcs, res wcs, 150 C and 3.15 V, which
-lies outside the models' qualified range of -40 C to 125 C. Inside that range the buffers' worst values are 1.3070 V
-and 0.4971 V, both at 125 C and 3.15 V. The latch prototype's output swing stays between 0.2739 V and 0.2822 V.
+lies outside the models' qualified range of -40 C to 125 C. Inside that range the buffers' worst values are 1.2968 V
+and 0.4913 V, both at 125 C and 3.15 V. The latch prototype's output swing stays between 0.2723 V and 0.2904 V.
 ``doc/studies/sweep.rst`` gives every point.
 
 The highest VCE belongs to the tails and the helper, because the bias holds the tail current while VBE falls when
@@ -188,8 +188,9 @@ device that would otherwise pass the limit inside it:
   degeneration drop, 1.04 V to 1.35 V, with no stack diode.
 * A reading pair keeps at least the buffer's current density, so an Nx 2 reading pair takes an Nx 2 tail.
 
-The tightest margins are 25 mV to 28 mV to the floor, on the conducting pair transistors of the buffer, the latch and
-the output pair at 150 C and 3.15 V.
+The tightest margins are 20 mV to 23 mV to the floor, on the conducting pair transistors of the buffer, the latch and
+the output pair at 150 C and 3.15 V. The level shift and the bias cell have tables of their own in doc/latches.rst and
+doc/bias.rst.
 
 Power rails
 -----------

@@ -103,7 +103,7 @@ def test_non_positive_input_fails():
 
 
 def test_tail_shift_against_a_second_simulation(tmp_path, shape):
-    # Two buffers on the bias stand-in at tt, one of them with its VREF lowered
+    # Two buffers on the bias cell at tt, one of them with its VREF lowered
     # by the budget's drop: the tail currents must differ by the budget's shift.
     _, vref = budget.rails(shape)
     drop = vref.drop_mv / 1000
@@ -112,9 +112,9 @@ def test_tail_shift_against_a_second_simulation(tmp_path, shape):
         ".lib cornerHBT.lib hbt_typ",
         ".lib cornerRES.lib res_typ",
         f".include {ROOT / 'cells/clatch_buf_1.spice'}",
-        f".include {ROOT / 'benches/bias_standin.sp'}",
+        f".include {ROOT / 'cells/clatch_vref_1.spice'}",
         "VCC VCC 0 3.0",
-        "XBIAS VREF VCC 0 bias_standin",
+        "XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1",
         f"VDROP VREF VREF_FAR {drop}",
         "VHIGH HIGH 0 3.0",
         "VLOW LOW 0 2.72",

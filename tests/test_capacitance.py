@@ -16,7 +16,6 @@ def run_bench(tmp_path_factory, deck, expected):
     (work / "benches/char").mkdir(parents=True)
     shutil.copytree(ROOT / "cells", work / "cells")
     shutil.copy(ROOT / "benches/char" / deck, work / "benches/char")
-    shutil.copy(ROOT / "benches/bias_standin.sp", work / "benches")
     print(f"running ngspice on benches/char/{deck}")
     result, figures = run_ngspice(work / "benches/char", deck)
     assert result.returncode == 0, result.stderr[-2000:]
@@ -63,10 +62,10 @@ def test_liberty_capacitance_is_the_measured_one(figures, size):
 
 # latches
 
-# CLK_N's charge came out 11% above its small-signal figure in both latches.
-# A 1 ns ramp in place of the 50 ps step moved the charge by under 3%, so the
-# gap is not the step's speed; the bound is 15% there, which still catches a
-# factor of 2.
+# CLK_N's charge came out 9% (symmetric latch) and 11% (asymmetric latch)
+# above its small-signal figure. A 1 ns ramp in place of the 50 ps step moved
+# the charge by under 3%, so the gap is not the step's speed; the bound is 15%
+# there, which still catches a factor of 2.
 @pytest.mark.parametrize("kind", ["sym", "asym"])
 @pytest.mark.parametrize("pin, bound", [("d", 0.1), ("d_n", 0.1), ("clk", 0.1), ("clk_n", 0.15)])
 def test_latch_charge_agrees_with_small_signal(latch_figures, kind, pin, bound):

@@ -76,7 +76,6 @@ def test_views_refuse_a_cell_without_pins_and_say_where(project):
     (lambda text: text.replace(', function: "!IN"', ""), "pin OUT_N: an output needs its function"),
     (lambda text: text + "VCC: {direction: inout}\n", "VCC is a supply"),
     (lambda text: text.replace("IN:    {", "IN:    {drive: 2, "), "pin IN: unknown key drive"),
-    (lambda text: text + "  - [unbalanced\n", "not YAML"),
 ])
 def test_bad_pin_statement_is_refused(project, edit, message):
     netlist_path = case(project, "my_buf", with_pins=True)
@@ -87,6 +86,20 @@ def test_bad_pin_statement_is_refused(project, edit, message):
     print(result.stderr)
     assert result.returncode == 1
     assert message in result.stderr
+    assert not (project / "build/user/lib").exists()
+
+
+def test_garbled_pin_statement_stops_layout_and_views(project):
+    # layout reads the statement for a bias cell's currents, so it refuses too
+    netlist_path = case(project, "my_buf", with_pins=True)
+    pins = project / "mine/my_buf.pins.yaml"
+    pins.write_text(pins.read_text() + "  - [unbalanced\n")
+    for command in ("layout", "views"):
+        result = clatchgen(project, command, netlist_path)
+        print(result.stderr)
+        assert result.returncode == 1
+        assert "my_buf.pins.yaml: not YAML" in result.stderr
+    assert not (project / "build/user/gds").exists()
     assert not (project / "build/user/lib").exists()
 
 

@@ -7,7 +7,7 @@ from spice import ROOT, headroom_deck, run_ngspice
 RPPD_SHEET = 260.0          # ohm per square
 RPPD_WIDTH_GROWTH = 0.006   # um, weff = w + 0.006 um
 RPPD_HEAD = 35e-6           # ohm m, one head is rzspec / w
-SWING = 0.28                # the bias stand-in's set voltage
+SWING = 0.28                # the nominal swing that the bias cell holds
 
 
 def rppd_ohm(width_um, length_um):

@@ -18,7 +18,7 @@ WRITE = "VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0)"
 
 
 def run(tmp_path, nodes, cells=STUBS, write=WRITE):
-    # the stand-ins hold every node, so only the reference branch needs the kit
+    # the stand-ins, the bias cell among them, hold every node with ideal sources
     headroom_deck(tmp_path, [cells], nodes)
     deck = tmp_path / "bench.sp"
     text = deck.read_text()
@@ -35,7 +35,7 @@ def run(tmp_path, nodes, cells=STUBS, write=WRITE):
 LOW = {"e1": 2.1, "t1": 1.2, "s1": 0.3, "q1": 1, "e2": 2.1, "t2": 1.2, "s2": 0.3, "q2": 1,
        "d3": 2.1, "h3": 2.1, "t3": 1.2, "s3": 0.3, "q3": 1, "i3": "1m", "o3": 0, "w3": 0.28,
        "d4": 2.1, "h4": 2.1, "t4": 1.2, "s4": 0.3, "q4": 1, "i4": "2m", "o4": 0, "w4": 0.28,
-       "vref_draw": 0}
+       "oh5": 0.06, "ol5": 0.06, "vref_draw": 0}
 
 
 def squeezed(worse, multiplier):
@@ -185,8 +185,10 @@ def coverage_gaps(bench, names):
             for device in subckt.devices:
                 if device.kind != "npn13G2":
                     continue
-                expected = (f"let vce_{instance}_{device.name.lower()} = "
-                            f"v({node(device.nets['c'])}) - v({node(device.nets['e'])})")
+                # ngspice reads no v(0), so an emitter on ground is left out
+                emitter = node(device.nets["e"])
+                expected = (f"let vce_{instance}_{device.name.lower()} = v({node(device.nets['c'])})"
+                            + ("" if emitter == "0" else f" - v({emitter})"))
                 if expected not in lines:
                     gaps.append(f"{name} {device.name}: no '{expected}'")
                 if (instance, device.name.lower()) not in walked:
@@ -227,18 +229,29 @@ def test_library_list_is_the_signoff_list():
     assert sorted(configuration["library"]["cells"]) == sorted(library.CELLS)
 
 
-def test_bias_stand_in_matches_the_loads_and_the_fixture():
-    # the set resistor, the mirror's resistor and the bench's probe take the
-    # buffer's load size, and the fixture repeats the stand-in line for line
+@pytest.mark.parametrize("high, low", [(0.05, 0.07), (0.07, 0.05)])
+def test_level_shift_offset_takes_both_states(tmp_path, high, low):
+    # the offset with A_N high and with it low, each in turn the smaller
+    result, figures = run(tmp_path, LOW | {"oh5": high, "ol5": low})
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["lshift_offset_min"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["lshift_offset_max"] == pytest.approx(0.07, abs=1e-6)
+    assert figures["lshift_y_drop"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["lshift_yn_drop"] == pytest.approx(0.9 + high, abs=1e-6)
+
+
+def test_probe_matches_the_loads_and_the_fixture_holds_the_bias_cell():
+    # the bench's probe takes the buffer's load size, and the logic checks'
+    # fixture feeds VREF from the library's own bias cell
     subckt = netlist.parse(ROOT / "cells/clatch_buf_1.spice")
     load = next(device for device in subckt.devices if device.name == "XRL1")
     size = f"w={load.params['w'] * 1e6:g}u l={load.params['l'] * 1e6:g}u"
-    stand_in = (ROOT / "benches/bias_standin.sp").read_text()
-    body = stand_in[stand_in.index(".subckt"):stand_in.index(".ends")].splitlines()[1:]
-    resistors = [line for line in body if line.startswith("XR")]
     probe = [line for line in BENCH.read_text().splitlines() if line.startswith("XRPROBE")]
-    print(size, resistors, probe)
-    assert len(resistors) == 2 and len(probe) == 1
-    assert all(line.endswith(f"rppd {size}") for line in resistors + probe)
+    print(size, probe)
+    assert len(probe) == 1 and probe[0].endswith(f"rppd {size}")
+    bias = netlist.parse(ROOT / "cells/clatch_vref_1.spice")
     fixture = tomllib.loads((ROOT / "signoff/clatchgen.toml").read_text())["library"]["fixture"]
-    assert fixture.strip().splitlines() == body
+    instances = [line.split() for line in fixture.strip().splitlines() if not line.startswith("*")]
+    print(bias.ports, instances)
+    assert len(instances) == 1 and instances[0][-1] == bias.name
+    assert dict(zip(bias.ports, instances[0][1:-1]))["VREF"] == "VREF"

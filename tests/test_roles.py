@@ -8,7 +8,7 @@ import pytest
 from spice import ROOT, run_ngspice
 
 DECK = ROOT / "benches/template/roles.sp"
-STANDIN = ROOT / "benches/bias_standin.sp"
+BIAS = ROOT / "cells/clatch_vref_1.spice"
 PROTOTYPES = ["buffer", "latch", "follower", "vref", "outpair"]
 ROLES_WITH_IDLE = ["buffer", "latch", "outpair"]
 STUBS = ROOT / "tests/cases/roles"
@@ -21,10 +21,12 @@ STUB_VALUES = {"buffer_tail": 0.9, "buffer_diode": 0.9, "buffer_q1": 0.62, "buff
 
 
 def build_tree(tmp_path, source=ROOT / "benches/template", change=None):
-    # copy the stand-in and the prototypes where the deck's $ROOT will point
+    # copy the bias cell and the prototypes where the deck's $ROOT will point
     root = tmp_path / "root"
     (root / "benches/template").mkdir(parents=True)
-    shutil.copy(STANDIN, root / "benches")
+    (root / "cells").mkdir()
+    stand_in = source / BIAS.name
+    shutil.copy(stand_in if stand_in.is_file() else BIAS, root / "cells")
     for name in PROTOTYPES:
         shutil.copy(source / f"{name}.sp", root / "benches/template")
     if change:
@@ -54,8 +56,9 @@ def run_stubs(tmp_path, **changes):
 
 
 def single_devices(tmp_path):
-    # the stand-in's current through one load-size rppd, fed into one diode-connected npn13G2
-    width, length = re.search(r"^XRSET .* w=(\S+) l=(\S+)", STANDIN.read_text(), re.MULTILINE).groups()
+    # 0.28 V's current through one load-size rppd, fed into one diode-connected npn13G2
+    width, length = re.search(r"^XRL1 .* w=(\S+) l=(\S+)", (ROOT / "cells/clatch_buf_1.spice").read_text(),
+                              re.MULTILINE).groups()
     work = tmp_path / "devices"
     work.mkdir()
     (work / "bench.sp").write_text(f"""* single devices at tt
@@ -84,8 +87,8 @@ echo "vbe = $&vbe"
 
 def test_latch_tail_by_hand(tmp_path):
     # The latch tail sits under the clock pair, whose base is one follower
-    # VBE below VCC, and over the degeneration resistor, where the mirror
-    # holds the stand-in's 0.28 V. Both VBE are taken at the unit current.
+    # VBE below VCC, and over the degeneration resistor, where the bias cell
+    # holds about 0.28 V. Both VBE are taken at the unit current.
     devices = single_devices(tmp_path)
     hand = 3.0 - 2 * devices["vbe"] - 0.28
     result, figures = run_deck(tmp_path, build_tree(tmp_path))

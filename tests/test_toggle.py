@@ -233,7 +233,7 @@ def test_pool_refuses_bounds_that_do_not_bracket(monkeypatch, limit, message):
 # ngspice runs
 
 def inputs():
-    return ((ROOT / "benches/toggle/toggle.sp").read_text(), (ROOT / "benches/bias_standin.sp").read_text(),
+    return ((ROOT / "benches/toggle/toggle.sp").read_text(), toggle.read_bias(ROOT / "cells/clatch_vref_1.spice"),
             (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text())
 
 
@@ -309,6 +309,30 @@ def test_latch_with_ports_out_of_order_is_refused():
         toggle.read_latch(CASES / "ports_swapped.spice", "clatch_latch_sym_1")
 
 
+def test_job_carries_the_bias_cell():
+    job = latch_job(ROOT / "cells/clatch_latch_sym_1.spice", SETTINGS.low_ghz)
+    assert job.files[toggle.BIAS_FILE] == (ROOT / "cells/clatch_vref_1.spice").read_text()
+    assert f".include {toggle.BIAS_FILE}" in job.files[toggle.DECK].splitlines()
+    assert "XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1" in job.files[toggle.DECK].splitlines()
+
+
+@pytest.mark.parametrize("change, message", [
+    (("VREF_ADJ VREF VCC VEE", "VREF VREF_ADJ VCC VEE"), "has the ports VREF VREF_ADJ VCC VEE"),
+    (("VREF_ADJ VREF VCC VEE", "VREF VCC VEE"), "has the ports VREF VCC VEE"),
+    (("clatch_vref_1 VREF_ADJ", "clatch_vref_2 VREF_ADJ"), "holds no .subckt clatch_vref_1"),
+])
+def test_bias_cell_with_other_ports_or_name_is_refused(tmp_path, change, message):
+    path = tmp_path / "clatch_vref_1.spice"
+    path.write_text((ROOT / "cells/clatch_vref_1.spice").read_text().replace(*change, 1))
+    with pytest.raises(toggle.ToggleError, match=message):
+        toggle.read_bias(path)
+
+
+def test_missing_bias_cell_is_refused(tmp_path):
+    with pytest.raises(toggle.ToggleError, match="cannot read"):
+        toggle.read_bias(tmp_path / "clatch_vref_1.spice")
+
+
 def test_toggle_rate_agrees_with_clock_to_q(tmp_path):
     # route one: the bisection on the schematic at tt
     task = toggle.Task("clatch_latch_sym_1", CORNERS["tt"], (ROOT / "cells/clatch_latch_sym_1.spice").read_text(),
@@ -320,7 +344,7 @@ def test_toggle_rate_agrees_with_clock_to_q(tmp_path):
     # route two: 1 / (2 tcq) from one latch's clock-to-Q delay
     shutil.copy(CASES / "clock_to_q.sp", tmp_path / "bench.sp")
     shutil.copy(ROOT / "cells/clatch_latch_sym_1.spice", tmp_path / "latch.spice")
-    shutil.copy(ROOT / "benches/bias_standin.sp", tmp_path / "bias_standin.sp")
+    shutil.copy(ROOT / "cells/clatch_vref_1.spice", tmp_path / "bias.spice")
     result, figures = run_ngspice(tmp_path)
     assert result.returncode == 0, result.stdout[-2000:]
     estimate = figures["estimate_ghz"]
@@ -475,9 +499,9 @@ def test_against_refuses_figures_of_other_settings(order):
 
 @pytest.fixture
 def project(tmp_path):
-    # a copy with the latches, the bench and a coarse search of three steps
+    # a copy with the latches, the bias cell, the bench and a coarse search of three steps
     for name in ("cells/clatch_latch_sym_1.spice", "cells/clatch_latch_asym_1.spice", "benches/toggle/toggle.sp",
-                 "benches/bias_standin.sp", "signoff/clatchgen.limits.toml"):
+                 "cells/clatch_vref_1.spice", "signoff/clatchgen.limits.toml"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
     template_path = template_with(tmp_path, setting("steps", 3))
@@ -534,6 +558,12 @@ def test_command_without_extraction_fails(project):
     assert result.returncode == 1
     assert "build/extracted/clatch_latch_sym_1.spice is missing; run signoff extract" in result.stderr
     assert not (project / "build/toggle/toggle.csv").exists()
+
+
+def test_command_without_the_bias_cell_fails(project):
+    result = clatchgen(project, "--schematic", "--bias", "cells/absent.spice", "clatch_latch_sym_1")
+    assert result.returncode == 1 and "cells/absent.spice: cannot read" in result.stderr
+    assert not (project / "build/toggle").exists()
 
 
 def test_command_refuses_a_cell_that_is_no_latch(project):

@@ -10,7 +10,7 @@ from clatchgen.ngspice import NgspiceError, run_batch
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches/chain/chain.sp"
-STAND_IN = ROOT / "benches/bias_standin.sp"
+BIAS = ROOT / "cells/clatch_vref_1.spice"
 SCHEMATIC = ROOT / "cells/clatch_buf_1.spice"
 WAVEFORM = "chain.data"
 PAIRS = [(f"v(y{stage})", f"v(y{stage}_n)") for stage in range(6)]
@@ -36,9 +36,9 @@ def simulate(folder, header, cells):
     shutil.copy(pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / WAVEFORM).unlink(missing_ok=True)
 
-    # put the models, the buffer and the stand-in in front of the chain
+    # put the models, the buffer and the bias cell in front of the chain
     body = DECK.read_text().splitlines()
-    lines = [f"* buffer chain on {cells}", f".include {header}", f".include {cells}", f".include {STAND_IN}", *body[1:]]
+    lines = [f"* buffer chain on {cells}", f".include {header}", f".include {cells}", f".include {BIAS}", *body[1:]]
     (folder / "chain.sp").write_text("\n".join(lines) + "\n")
 
     # run ngspice on one thread and refuse a run that reports an error

@@ -1,13 +1,15 @@
 * Buffer chain: stage delay of clatch_buf_1 at fanout one
 * X0 turns the input ramp into a buffer's own edge. X1 to X5 form the chain,
-* and X6 loads X5 as every other stage is loaded. The bias stand-in feeds
-* VREF. benches/chain/chain.py puts the models, the buffer's netlist and the
-* stand-in in front of these lines and reads the waveform that they write.
+* and X6 loads X5 as every other stage is loaded. The bias cell clatch_vref_1
+* feeds VREF. benches/chain/chain.py puts the models, the buffer's netlist and
+* the bias cell in front of these lines and reads the waveform that they write.
 
 .param low = {vdd - 0.28}
 
 VCC VCC 0 {vdd}
-XBIAS VREF VCC 0 bias_standin
+
+* bias cell, untrimmed
+XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1
 
 * differential L0 edges, rising at 200 ps and falling at 600 ps
 VA A0 0 pwl(0 {low} 200p {low} 230p {vdd} 600p {vdd} 630p {low})

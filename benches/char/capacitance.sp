@@ -7,11 +7,13 @@
 .lib cornerRES.lib res_typ
 .include ../../cells/clatch_buf_1.spice
 .include ../../cells/clatch_buf_2.spice
-.include ../bias_standin.sp
+.include ../../cells/clatch_vref_1.spice
 
 .param step = 0
 VCC VCC 0 3.0
-XBIAS VREF VCC 0 bias_standin
+
+* bias cell, untrimmed
+XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1
 
 VA1 A1 0 dc {2.72 + step} ac 1 pwl(0 2.72 100p 2.72 150p 3.0)
 VAN1 A1_N 0 dc {3.0 - step} ac 1 180 pwl(0 3.0 100p 3.0 150p 2.72)

@@ -11,11 +11,13 @@
 .lib cornerRES.lib res_typ
 .include ../../cells/clatch_latch_sym_1.spice
 .include ../../cells/clatch_latch_asym_1.spice
-.include ../bias_standin.sp
+.include ../../cells/clatch_vref_1.spice
 
 .param step = 0
 VCC VCC 0 3.0
-XBIAS VREF VCC 0 bias_standin
+
+* bias cell, untrimmed
+XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1
 
 * static input levels
 VHIGH0 HIGH0 0 3.0

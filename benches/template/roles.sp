@@ -1,18 +1,21 @@
 * Headroom of every HBT role of the template
-.include $ROOT/benches/bias_standin.sp
+.include $ROOT/cells/clatch_vref_1.spice
 .include $ROOT/benches/template/buffer.sp
 .include $ROOT/benches/template/latch.sp
 .include $ROOT/benches/template/follower.sp
 .include $ROOT/benches/template/vref.sp
 .include $ROOT/benches/template/outpair.sp
 
-* bias every stage but the reference prototype from the stand-in
+* bias every stage but the reference prototype from the library's bias cell
 * The figures come from the end of a transient, as in benches/headroom.sp,
 * because the operating point search failed at scattered points of the
 * sweep. Every source rises from zero over 5 ns, VHOLD keeps VREF near zero
 * until then, and the run settles for seven thermal time constants.
+* The truncation tolerance of 1 (trtol, against ngspice's 7) carried the
+* bias cell's XQ3 through the rise at hbt wcs, -40 C, 3.15 V, where the run
+* stopped on a timestep too small.
 VCC VCC 0 pwl(0 0 5n {vdd})
-XBIAS VREF_BIAS VCC 0 bias_standin
+XBIAS ADJ VREF_BIAS VCC 0 clatch_vref_1
 VHOLD VREF_BIAS VREF pwl(0 1.1 5n 0)
 
 * drive the buffers at L0
@@ -56,7 +59,7 @@ RBLOCK VREFV 0 11k
 
 .control
 * write the holding latches, then release them
-option method=gear
+option method=gear trtol=1
 tran 50p 45n
 let last = length(v(vcc)) - 1
 

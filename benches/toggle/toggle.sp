@@ -1,11 +1,13 @@
 * Master-slave divide-by-two of two latches
 * clatchgen toggle puts in front of these lines the corner's model sections,
-* the latch under test as toggle_latch, the bias stand-in and a .param line
-* (vdd freq clock_pp swing follower_nx follower_ma settle window points). It
-* runs the deck with the kit's .spiceinit and reads toggle.data.
+* the latch under test as toggle_latch, the bias cell clatch_vref_1 and a
+* .param line (vdd freq clock_pp swing follower_nx follower_ma settle window
+* points). It runs the deck with the kit's .spiceinit and reads toggle.data.
 
 VCC VCC 0 {vdd}
-XBIAS VREF VCC 0 bias_standin
+
+* bias cell, untrimmed
+XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1
 
 * L1 level from a replica follower
 * The clock is an ideal sine about the emitter of an npn13G2 follower whose

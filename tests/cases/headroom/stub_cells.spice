@@ -79,3 +79,40 @@ XQC1 data CLK t VEE stub_npn
 XQC2 hold CLK_N t VEE stub_npn
 XQT t VREF s VEE stub_npn
 .ends clatch_latch_asym_1
+
+* level shift: Y follows A one VBE down, Y_N follows A_N a further offset
+* down, oh5 with A_N high and ol5 with it low. The followers are scaled down
+* so that ISUPPLY alone sets the supply current, two units.
+.subckt clatch_lshift_1 A A_N Y Y_N VREF VCC VEE
+VC1 c1 VEE 1.0
+VC2 c2 VEE 1.0
+VE1 e1 VEE 0.3
+VE2 e2 VEE 0.3
+ISUPPLY VCC VEE 2m
+IREF VREF VEE {2 * vref_draw}
+BY Y VEE V = v(a) - 0.9
+BOFS ofs VEE V = v(a_n) - 0.9
+BYN Y_N VEE V = v(ofs) - (v(a_n) > v(a) ? {oh5} : {ol5})
+XQF1 VCC A Y VEE stub_npn scale=1e-9
+XQF2 VCC A_N ofs VEE stub_npn scale=1e-9
+XQS1 c1 VREF e1 VEE stub_npn
+XQS2 c2 VREF e2 VEE stub_npn
+.ends clatch_lshift_1
+
+* bias cell: VREF held at the stand-in's level, every HBT at 0.8 V of VBE
+* and 0.8 V to 1.16 V of VCE, each conducting about 0.26 mA
+.subckt clatch_vref_1 VREF_ADJ VREF VCC VEE
+VOUT VREF VEE 1.157
+VB b VEE 0.8
+VC2 c2 VEE 0.8
+VE2 e2 VEE 0
+VC3 c3 VEE 1.157
+VG g VEE 1.957
+VHD hd VEE 2.2
+XQ1 b b VEE VEE stub_npn scale=10
+XQ2 c2 b e2 VEE stub_npn scale=10
+XQ3 c3 c2 VEE VEE stub_npn scale=10
+XQD3 g g c3 VEE stub_npn scale=10
+XQH hd g VREF VEE stub_npn scale=10
+XQHD VCC VCC hd VEE stub_npn scale=10
+.ends clatch_vref_1

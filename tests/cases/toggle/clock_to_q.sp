@@ -1,19 +1,22 @@
 * Clock-to-Q delay of one latch, a second route to its toggle rate
 * A master-slave divider by two toggles while each latch passes its data in
 * half a clock period, so 1 / (2 tcq) estimates the toggle rate. The test
-* copies the latch as latch.spice and the bias stand-in beside this deck.
+* copies the latch as latch.spice and the bias cell as bias.spice beside
+* this deck.
 * D is held high and Q starts low. CLK rises through CLK_N in 3 ps, about
 * the slope of the sine clock near the toggle limit, and Q drives the input
 * of a second latch as in a divider.
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include latch.spice
-.include bias_standin.sp
+.include bias.spice
 .temp 27
 .param vdd=3.0 swing=0.28 clock_pp=0.28 rise=3p
 
 VCC VCC 0 {vdd}
-XBIAS VREF VCC 0 bias_standin
+
+* bias cell, untrimmed
+XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1
 
 * L1 level from an npn13G2 follower at 1 mA, with the clock edge about it
 VMID MID 0 {vdd - swing / 2}

@@ -1,6 +1,6 @@
 # clatchgen
 
-clatchgen lays out SiGe HBT current-mode cells for IHP SG13G2 from each cell's SPICE schematic, the kit's rule values and the project's template, and it holds the resulting library: GDS, LEF, Liberty, Verilog and CDL. The library holds the CML buffers `clatch_buf_1` and `clatch_buf_2` and the ECL D-latches `clatch_latch_sym_1` and `clatch_latch_asym_1` (see `doc/latches.rst`).
+clatchgen lays out SiGe HBT current-mode cells for IHP SG13G2 from each cell's SPICE schematic, the kit's rule values and the project's template, and it holds the resulting library: GDS, LEF, Liberty, Verilog and CDL. The library holds the CML buffers `clatch_buf_1` and `clatch_buf_2`, the ECL D-latches `clatch_latch_sym_1` and `clatch_latch_asym_1` with the level shift `clatch_lshift_1` that clocks them (see `doc/latches.rst`), and the Vref bias cell `clatch_vref_1`, which biases every tail of a block (see `doc/bias.rst`).
 
 ## Commands
 
@@ -20,9 +20,15 @@ The generator reads the schematic and gives every device a role: differential pa
 
 `clatchgen/route.py` then routes every net on Metal1 to Metal3 on a grid of half the pin pitch. A net that carries a tail's current is routed first and is as wide as the electromigration budget of the template asks (2.7 um of Metal1 and 1.35 um of Metal2 and Metal3 for 1 mA), with via arrays of as many cuts as the current needs. Base and pin connections are routed after it as narrow wires. The pins of a differential pair sit on the two tracks beside the centre line, end to end where there is room, so that true and complement run side by side as little as possible. When a net cannot be routed, the generator tries the row again with the single device at an end and then with wider gaps between the devices, and it refuses the cell with the net and the reason when four widenings do not help.
 
+A cell with an HBT whose emitter drives VREF is a bias cell. Its reference devices carry no unit of tail and fit none of the roles above, so they stand in the row as single devices, and the generator sizes their wires from the currents that the cell's pin statement gives every device under `currents` (in mA, as `cells/clatch_vref_1.pins.yaml` does). A bias cell with a device whose current is not stated is refused, and so is a stated current in a cell that drives no VREF. A resistor whose w or l lies off the kit's 5 nm grid is refused, because it could not be drawn as stated.
+
 ## Toggle table
 
 `make toggle` extracts both latches with `signoff extract` and runs `clatchgen toggle`, which wires two copies of each extracted latch as a master-slave divide-by-two, clocks it at L1 with a sine of 0.28 V peak to peak on each clock pin, and finds the highest clock frequency at which the output divides by exactly two over 32 clock cycles, by a bisection of eight steps between 10 and 202 GHz (0.75 GHz resolution). The settings stand in the `toggle` section of `template/cml.yaml`. The table goes to `build/toggle/toggle.csv`, and `make toggle` fails when `doc/reports/toggle.csv` differs from it.
+
+## Bias cell
+
+`clatch_vref_1` feeds VREF in every bench and in the fixture of signoff's logic checks, so every cell is biased by the library's own bias cell. `benches/bias.sp` runs it untrimmed and at both ends of its trim range (VREF_ADJ at VEE and at VEE + 1.7 V), each copy feeding one `clatch_buf_1` and one `clatch_buf_2`, and `signoff/headroom.toml` holds the trim ratios, the current on VREF_ADJ and every HBT's current against its stated one at both CI corners and over the sweep. The swing and tail-current rows of the headroom bench hold the bias over the sweep (`doc/studies/sweep.rst`).
 
 ## Rule probes and margins
 

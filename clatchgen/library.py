@@ -114,12 +114,7 @@ def read_pins(cell_source, subckt):
     if not path.is_file():
         raise CellError(f"{cell_source.schematic}: {subckt.name} has no pin statement; state each port's direction, "
                         f"level, function and capacitance in {path}, next to its schematic ({example} shows the form)")
-    try:
-        pins = yaml.safe_load(path.read_text())
-    except (OSError, UnicodeDecodeError) as error:
-        raise CellError(f"{path}: cannot read: {error}") from None
-    except yaml.YAMLError as error:
-        raise CellError(f"{path}: not YAML: {error}") from None
+    pins = load_statement(path)
     if not isinstance(pins, dict):
         raise CellError(f"{path}: not a mapping of pin names")
     pins = dict(pins)
@@ -155,15 +150,19 @@ def read_currents(cell_source, subckt):
     path = cell_source.pins
     if not path.is_file():
         return {}
+    pins = load_statement(path)
+    if not isinstance(pins, dict) or CURRENTS_KEY in subckt.ports:
+        return {}
+    return check_currents(path, pins.get(CURRENTS_KEY, {}), subckt)
+
+
+def load_statement(path):
     try:
-        pins = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except (OSError, UnicodeDecodeError) as error:
         raise CellError(f"{path}: cannot read: {error}") from None
     except yaml.YAMLError as error:
         raise CellError(f"{path}: not YAML: {error}") from None
-    if not isinstance(pins, dict) or CURRENTS_KEY in subckt.ports:
-        return {}
-    return check_currents(path, pins.get(CURRENTS_KEY, {}), subckt)
 
 
 def check_currents(path, currents, subckt):

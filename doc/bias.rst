@@ -30,7 +30,8 @@ The reference is a delta-VBE cell of npn13G2 and rppd only, in the manner of a W
 a current mirror on its output.
 
 * XQ1 (Nx 1, diode-connected) and XQ2 (Nx 8, with XR3 in its emitter) take their currents from VREF through XR1 and
-  XR2. XQ2's current times XR3 is VT ln(8 I1 / I2), a voltage that rises in proportion to temperature.
+  XR2. XQ2's current times XR3 is about VT ln(8 I1 / I2), a voltage that rises in proportion to
+  temperature.
 * XQ3 holds the node C2 at its own VBE and steers the beta helper XQH through the node G, which XRG pulls up from VCC.
   VREF therefore settles at XQ3's VBE plus the drop across XR2. That drop carries XQ2's current, which rises with
   temperature, and the current of XR5, which is XQ3's VBE over XR5 and falls with temperature. Their sum is set so
@@ -47,7 +48,9 @@ a current mirror on its output.
 Every resistor is an rppd, the loads' own kind, so the ratios that set VREF hold over cornerRES, and the tail current
 follows the loads. The resistor values were found by a search on the schematic that held the swing of a
 ``clatch_buf_1`` within the smallest band over tt at -40, 27 and 150 C and at 2.85 V and 3.15 V, plus the corners
-hbt bcs at 150 C and 3.15 V, hbt wcs at -40 C and 2.85 V and hbt bcs, res bcs at 150 C and 3.15 V.
+hbt bcs at 150 C and 3.15 V, hbt wcs at -40 C and 2.85 V and hbt bcs, res bcs at 150 C and 3.15 V. The first sweep
+of the extracted cells then put the swing at 0.2644 V to 0.2862 V, 5.6% under and 2.2% over 0.28 V, so XR2 was made
+1.2% longer to centre it.
 
 Stated currents
 ---------------
@@ -56,8 +59,8 @@ A bias cell carries no unit of tail, so the generator cannot take its currents f
 current-mode cell. The pin statement ``cells/clatch_vref_1.pins.yaml`` states every device's current in mA under
 ``currents``, and the generator sizes wires, via arrays and resistor widths from it with the template's corner spread
 and derating, as it does for a tail. The generator refuses a bias cell in which a device has no stated current. The
-bias bench's row ``bias_device_current`` holds every HBT's collector current at every corner to at most 1.35 times
-its stated current, the spread that the sizing allows.
+bias bench's row ``bias_device_current`` holds every HBT's collector current in the untrimmed cell at every corner to
+at most 1.35 times its stated current, the spread that the sizing allows.
 
 Figures
 -------

@@ -44,18 +44,24 @@ def figures_of(text):
 
 
 def headroom_deck(work, cells, parameters=None):
-    """Write benches/headroom.sp at tt around the given cell files, as
-    signoff would: the bench's own title line is replaced, and so is its own
-    definition of any cell that the given files define."""
+    """Write benches/headroom.sp at tt around the given cell files."""
+    lines = [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
+    bench_deck(work, ROOT / "benches/headroom.sp", cells, parameters, "* headroom bench at tt", lines)
+
+
+def bench_deck(work, bench, cells, parameters=None, title="* bench at tt", header=()):
+    """Write a bench around the given cell files, as signoff would: the
+    bench's own title line is replaced, and so is its own definition of any
+    cell that the given files define."""
     given = {name.lower() for path in cells for name in SUBCKT.findall(Path(path).read_text())}
-    lines = ["* headroom bench at tt", ".param vdd=3.0"]
+    lines = [title, ".param vdd=3.0"]
     if parameters:
         lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-    lines += [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ"]
+    lines += list(header)
     lines += [f".include {path}" for path in cells]
 
     # signoff gives the bench $ROOT; here the path goes in directly
-    for line in (ROOT / "benches/headroom.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]:
+    for line in Path(bench).read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]:
         include = INCLUDE.match(line)
         if include and Path(include[1]).is_file():
             if given & {name.lower() for name in SUBCKT.findall(Path(include[1]).read_text())}:

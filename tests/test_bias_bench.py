@@ -1,13 +1,12 @@
 # Bias bench on stand-in cells
 
 import re
-from pathlib import Path
 
 import pytest
 import yaml
 
 from clatchgen import netlist
-from spice import INCLUDE, ROOT, SUBCKT, run_ngspice
+from spice import ROOT, bench_deck, run_ngspice
 
 BENCH = ROOT / "benches/bias.sp"
 STUBS = ROOT / "tests/cases/bias/stub_cells.spice"
@@ -29,20 +28,8 @@ NOMINAL |= {f"ic_{device}": f"{current}m" for device, current in STATED.items()}
 
 
 def bias_deck(work, cells, parameters, bench=BENCH):
-    """Write the bias bench at tt around the given cell files, as signoff
-    would: the title line is replaced, and so is every include that defines
-    a cell that the given files define."""
-    given = {name.lower() for path in cells for name in SUBCKT.findall(Path(path).read_text())}
-    lines = ["* bias bench on stand-in cells", ".param vdd=3.0"]
-    lines.append(".param " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-    lines += [f".include {path}" for path in cells]
-    for line in bench.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]:
-        include = INCLUDE.match(line)
-        if include and Path(include[1]).is_file():
-            if given & {name.lower() for name in SUBCKT.findall(Path(include[1]).read_text())}:
-                continue
-        lines.append(line)
-    (Path(work) / "bench.sp").write_text("\n".join(lines) + "\n")
+    """Write the bias bench around the given cell files, as signoff would."""
+    bench_deck(work, bench, cells, parameters, "* bias bench on stand-in cells")
 
 
 def run(tmp_path, changes=None, cells=STUBS, bench=BENCH):

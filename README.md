@@ -54,7 +54,7 @@ Every run must be full of cuts: no gap along or across it and no end of it may l
 
 ## Corner sweep
 
-`make sweep` runs `signoff run signoff/sweep.toml --only spec` and then `clatchgen sweep`, which writes the study page `build/studies/sweep.rst` (committed as `doc/studies/sweep.rst`). The sweep takes the locked limits and the CI corners tt and slow, adds the nine corners that cross cornerHBT and cornerRES (each typical, bcs and wcs), and judges every row at 2.85 V and 3.15 V and at -40, 27, 125 and 150 C on the extracted cells and on the role prototypes of `benches/template/`. The page gives each row's worst point, the worst point inside the models' qualified range (-40 C to 125 C), every point outside a limit and a table of every point. A point that the run did not give stops `clatchgen sweep` rather than leaving a gap. The sweep runs in `make test` (about a minute on eight cores; its stage time is printed), and signoff holds the committed page equal to the fresh one.
+`make sweep` runs `signoff run signoff/sweep.toml --only spec` and then `clatchgen sweep`, which writes the study page `build/studies/sweep.rst` (committed as `doc/studies/sweep.rst`). The sweep takes the locked limits and the CI corners tt and slow, adds the nine corners that cross cornerHBT and cornerRES (each typical, bcs and wcs), and judges every row at 2.85 V and 3.15 V and at -40, 27, 125 and 150 C on the extracted cells and on the role prototypes of `benches/template/`. The page gives each row's worst point, the worst point inside the models' qualified range (-40 C to 125 C), every point outside a limit and a table of every point. A point that the run did not give stops `clatchgen sweep` rather than leaving a gap. The sweep runs in `make test` (about three minutes on eight cores; its stage time is printed), and signoff holds the committed page equal to the fresh one.
 
 `make chain` runs five `clatch_buf_1` in a chain at tt, on the schematic and on the extracted netlist, and prints the mean stage delay of each and their ratio, measured at the differential crossing and between single-ended midpoints. `signoff run` holds the ratio to at most 1.25.
 

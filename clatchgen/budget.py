@@ -5,7 +5,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cell
+from . import place
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 THERMAL_VOLTAGE = 0.02585      # kT/q at 27 C
@@ -146,10 +146,7 @@ def rails(template, lef_path=None):
 def cell_current(subckt, template, currents=None):
     """Nominal supply current of a cell in mA: one unit tail per Nx of every
     HBT whose base sits on VREF, and a bias cell's stated currents from VCC."""
-    unit = template["bias"]["unit_tail_ma"]
-    tails = sum(unit * device.params["Nx"] for device in subckt.devices
-                if device.kind == "npn13G2" and device.nets["b"] == "VREF")
-    return tails + cell.supply_current(subckt, currents or {})
+    return place.cell_current(subckt, template["bias"]["unit_tail_ma"], currents or {})
 
 
 def cell_density_problem(name, current, width, template):

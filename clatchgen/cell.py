@@ -425,8 +425,7 @@ class Builder:
         # centre the cell on the mirror axis, an odd number of pin pitches
         # wide, and wide enough that its tails stay within the rails' current per um of row
         site_width = nm(self.template["site"]["width"])
-        drawn = sum(role.current_ma for role in self.plan.roles.values() if role.kind == "tail")
-        drawn += supply_current(self.subckt, self.stated)
+        drawn = place.cell_current(self.subckt, self.unit, self.stated)
         least = math.ceil(drawn / self.template["power"]["row_current"] * 1000)
         half = max(self.axis_x - leftmost, rightmost - self.axis_x, least // 2) + self.grid
         width = snap_up(2 * half, site_width)
@@ -793,19 +792,6 @@ def merged(pieces):
                 box = part.bbox()
                 result.append((layer, (box.left, box.bottom, box.right, box.top)))
     return result
-
-
-def supply_current(subckt, currents):
-    """What a bias cell draws from VCC in mA: the stated currents of its
-    devices with a collector or an end there. A cell with no stated currents
-    draws through its tails only."""
-    total = 0.0
-    for device in subckt.devices:
-        on_supply = device.nets.get("c") == "VCC" if device.kind == "npn13G2" else "VCC" in (
-            device.nets["p"], device.nets["n"])
-        if on_supply:
-            total += currents.get(device.name, 0.0)
-    return total
 
 
 def build(subckt, rules, template, currents=None):

@@ -49,10 +49,6 @@ def find_roles(subckt, unit_ma=1.0, currents=None):
     # reference devices fit none of the current-mode roles and carry no unit
     # of tail, so they are drawn as single devices at their stated currents.
     bias_cell = any(device.nets["e"] == BIAS for device in hbts)
-    names = {device.name for device in subckt.devices}
-    for name in currents:
-        if name not in names:
-            refuse(subckt, None, f"a current is stated for {name}, which is no device of {subckt.name}")
     if currents and not bias_cell:
         refuse(subckt, None, f"currents are stated, but no HBT drives {BIAS}; a current-mode cell takes its "
                "currents from its tails")
@@ -187,6 +183,22 @@ def find_roles(subckt, unit_ma=1.0, currents=None):
             kind = "series"
         roles[device.name] = Role(kind, current_ma=current)
     return roles, net_current
+
+
+def cell_current(subckt, unit_ma, currents):
+    """What a cell draws from VCC in mA: one unit per Nx of every tail, and
+    the stated currents of a bias cell's devices with a collector or an end
+    on VCC."""
+    total = 0.0
+    for device in subckt.devices:
+        if device.kind == "npn13G2":
+            if device.nets["b"] == BIAS:
+                total += unit_ma * device.params["Nx"]
+            elif device.nets["c"] == SUPPLY:
+                total += currents.get(device.name, 0.0)
+        elif SUPPLY in (device.nets["p"], device.nets["n"]):
+            total += currents.get(device.name, 0.0)
+    return total
 
 
 def check_nets(subckt):

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from clatchgen import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.MULTILINE)
@@ -68,3 +70,17 @@ def bench_deck(work, bench, cells, parameters=None, title="* bench at tt", heade
                 continue
         lines.append(line)
     (Path(work) / "bench.sp").write_text("\n".join(lines) + "\n")
+
+
+def stub_port_mismatches(stubs, names):
+    """The cells among NAMES whose stand-in in the file STUBS lacks their
+    schematic's ports in order."""
+    found = {words[1]: words[2:] for words in (line.split() for line in Path(stubs).read_text().splitlines())
+             if words and words[0] == ".subckt"}
+    mismatches = []
+    for name in names:
+        ports = netlist.parse(ROOT / "cells" / f"{name}.spice").ports
+        print(name, ports, found.get(name))
+        if found.get(name) != ports:
+            mismatches.append(name)
+    return mismatches

@@ -6,7 +6,7 @@ import pytest
 import yaml
 
 from clatchgen import netlist
-from spice import ROOT, bench_deck, run_ngspice
+from spice import ROOT, bench_deck, run_ngspice, stub_port_mismatches
 
 BENCH = ROOT / "benches/bias.sp"
 STUBS = ROOT / "tests/cases/bias/stub_cells.spice"
@@ -179,9 +179,4 @@ def test_every_stated_current_reaches_the_control_section():
 
 
 def test_stand_ins_have_the_ports_of_the_cells():
-    stubs = {words[1]: words[2:] for words in (line.split() for line in STUBS.read_text().splitlines())
-             if words and words[0] == ".subckt"}
-    for name in CELLS:
-        ports = netlist.parse(ROOT / "cells" / f"{name}.spice").ports
-        print(name, ports)
-        assert stubs[name] == ports
+    assert not stub_port_mismatches(STUBS, CELLS)

@@ -5,7 +5,7 @@ import time
 import pytest
 import yaml
 
-from clatchgen import cell, devices, library, netlist, template
+from clatchgen import cell, devices, library, netlist, place, template
 from clatchgen.rules import RuleTable
 from conftest import clatchgen
 from spice import ROOT
@@ -124,3 +124,14 @@ def test_resistors_over_the_row_and_the_ring_stand_apart(table_data):
     for offset in (row_left - builder.ring_left - builder.ring, builder.ring_right - builder.ring - row_right):
         print("ring side off the row's end tie by", offset, "nm; apart", apart)
         assert offset == 0 or offset >= apart
+
+
+@pytest.mark.parametrize("name, drawn", [("clatch_buf_2", 2.0), ("clatch_lshift_1", 2.0), ("clatch_vref_1", 1.35)])
+def test_cell_current(name, drawn):
+    # tails at one unit per Nx; the bias cell's stated currents on VCC:
+    # XQHD 1.0 mA, XRGA 0.23 mA and XRCA 0.12 mA
+    source = library.source(name)
+    subckt = library.read_schematic(source)
+    current = place.cell_current(subckt, 1.0, library.read_currents(source, subckt))
+    print(name, current, "mA")
+    assert current == pytest.approx(drawn)

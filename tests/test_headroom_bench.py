@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from clatchgen import library, netlist
-from spice import ROOT, headroom_deck, run_ngspice
+from spice import ROOT, headroom_deck, run_ngspice, stub_port_mismatches
 
 BENCH = ROOT / "benches/headroom.sp"
 STUBS = ROOT / "tests/cases/headroom/stub_cells.spice"
@@ -146,12 +146,7 @@ def test_unreadable_hbt_gives_no_figure(tmp_path):
 
 
 def test_stand_ins_have_the_ports_of_the_cells():
-    stubs = {words[1]: words[2:] for words in (line.split() for line in STUBS.read_text().splitlines())
-             if words and words[0] == ".subckt"}
-    for name in COVERED:
-        ports = netlist.parse(ROOT / "cells" / f"{name}.spice").ports
-        print(name, ports)
-        assert stubs[name] == ports
+    assert not stub_port_mismatches(STUBS, COVERED)
 
 
 def coverage_gaps(bench, names):

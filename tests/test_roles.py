@@ -9,6 +9,9 @@ from spice import ROOT, run_ngspice
 
 DECK = ROOT / "benches/template/roles.sp"
 BIAS = ROOT / "cells/clatch_vref_1.spice"
+# The real bias cell found no operating point against the stand-in
+# prototypes' ideal sources, so they run on an ideal bias of their own.
+STUB_BIAS = ROOT / "tests/cases/roles/clatch_vref_1.spice"
 PROTOTYPES = ["buffer", "latch", "follower", "vref", "outpair"]
 ROLES_WITH_IDLE = ["buffer", "latch", "outpair"]
 STUBS = ROOT / "tests/cases/roles"
@@ -20,13 +23,12 @@ STUB_VALUES = {"buffer_tail": 0.9, "buffer_diode": 0.9, "buffer_q1": 0.62, "buff
                "follower_sink": 0.9, "vref_reference": 0.9, "outpair_q1": 0.9}
 
 
-def build_tree(tmp_path, source=ROOT / "benches/template", change=None):
+def build_tree(tmp_path, source=ROOT / "benches/template", change=None, bias=BIAS):
     # copy the bias cell and the prototypes where the deck's $ROOT will point
     root = tmp_path / "root"
     (root / "benches/template").mkdir(parents=True)
     (root / "cells").mkdir()
-    stand_in = source / BIAS.name
-    shutil.copy(stand_in if stand_in.is_file() else BIAS, root / "cells")
+    shutil.copy(bias, root / "cells" / BIAS.name)
     for name in PROTOTYPES:
         shutil.copy(source / f"{name}.sp", root / "benches/template")
     if change:
@@ -48,7 +50,7 @@ def run_deck(tmp_path, root, header=(), parameters=None):
 
 
 def run_stubs(tmp_path, **changes):
-    root = build_tree(tmp_path, source=STUBS)
+    root = build_tree(tmp_path, source=STUBS, bias=STUB_BIAS)
     result, figures = run_deck(tmp_path, root, header=[STUBS / "stub_device.spice"],
                                parameters=STUB_VALUES | changes)
     assert result.returncode == 0, result.stdout[-2000:]
@@ -174,7 +176,7 @@ def cut_sweep(folder):
 
 
 def test_sweep_cut_short_prints_no_figure(tmp_path):
-    root = build_tree(tmp_path, source=STUBS, change=cut_sweep)
+    root = build_tree(tmp_path, source=STUBS, change=cut_sweep, bias=STUB_BIAS)
     result, figures = run_deck(tmp_path, root, header=[STUBS / "stub_device.spice"], parameters=STUB_VALUES)
     print(result.stdout[-600:])
     assert figures == {}

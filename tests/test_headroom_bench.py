@@ -149,10 +149,10 @@ def test_stand_ins_have_the_ports_of_the_cells():
     assert not stub_port_mismatches(STUBS, COVERED)
 
 
-def coverage_gaps(bench, names):
+def coverage_gaps(bench, names, swings=True):
     """What the bench misses of the named cells: a placement, an HBT's VCE
     between its own collector and emitter nets, the HBT in the list that the
-    figures walk, or the swing of a collector-level (L0) output."""
+    figures walk, or, with SWINGS, the swing of a collector-level (L0) output."""
     lines = [" ".join(line.split()) for line in bench.lower().splitlines()]
     instances = [line.split() for line in lines if line.startswith("x")]
     listed = []
@@ -160,7 +160,7 @@ def coverage_gaps(bench, names):
         if line.startswith("set hbts = ("):
             listed += [word for word in line[line.index("(") + 1:line.rindex(")")].split() if word != "$hbts"]
     walked = set(zip(listed[::2], listed[1::2]))
-    swings = " ".join(line for line in lines if line.startswith("let swing["))
+    swing_lines = " ".join(line for line in lines if line.startswith("let swing["))
 
     gaps = []
     for name in names:
@@ -188,8 +188,8 @@ def coverage_gaps(bench, names):
                     gaps.append(f"{name} {device.name}: no '{expected}'")
                 if (instance, device.name.lower()) not in walked:
                     gaps.append(f"{name} {device.name}: {instance} {device.name.lower()} is not in the hbts list")
-            for output in outputs:
-                if f"v({node(output)})" not in swings:
+            for output in outputs if swings else ():
+                if f"v({node(output)})" not in swing_lines:
                     gaps.append(f"{name} {output}: {instance} has no swing line")
     return gaps
 

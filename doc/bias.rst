@@ -81,10 +81,10 @@ and 3.15 V). In the headroom bench one bias cell feeds every other cell of the l
      - 0.2684 V (hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
    * - ``tail_follow_low``, ``tail_follow_high``
      - 0.9 to 1.1 of the current that 0.28 V drives through a lone load
-     - 0.9786 (hbt wcs, res bcs, 150 C, 2.85 V) to 1.0418 (hbt bcs, res wcs, 27 C, 3.15 V)
+     - 0.9621 (slow, -40 C, 2.85 V) to 1.0656 (hbt bcs, res bcs, 150 C, 3.15 V), both on the level shift
    * - ``vref_base``
      - at most 6.0 uA of VREF current per mA of tail
-     - 5.710 uA (hbt wcs, res bcs, 150 C, 3.15 V)
+     - 5.228 uA (hbt wcs, res bcs, 150 C, 2.85 V)
    * - ``bias_trim_up``
      - tail with VREF_ADJ at VEE at least 1.2 times the untrimmed tail
      - 1.2349 (hbt wcs, res bcs, 150 C, 2.85 V)
@@ -99,7 +99,9 @@ and 3.15 V). In the headroom bench one bias cell feeds every other cell of the l
      - 1.209 (hbt wcs, res bcs, 150 C, 3.15 V)
 
 The tail current itself follows the loads' sheet resistance: the tail_follow figures divide it by the current that
-0.28 V drives through a lone load at the same corner. The swing stays within 4.2% of 0.28 V at every point.
+0.28 V drives through a lone load at the same corner. The level shift spreads widest, because its followers carry a
+bleed as well as a tail (doc/latches.rst, section Sink headroom). The swing stays within 4.2% of 0.28 V at every
+point.
 
 Trimmed, the tails move by at least 23.5% up and 27.8% down. The trim ends lie outside the template's swing window:
 at VEE the swing reaches about 0.35 V, and with the template's lowest VBE of a conducting pair (0.7575 V) that
@@ -108,6 +110,12 @@ currents. With VREF_ADJ at VEE the beta helper and its diode
 carry up to 1.45 mA, 1.45 times their stated 1.0 mA (a scratch run of the bias bench over 108 points of the sweep
 on the schematic). That is past the 1.35 of the row, which judges the untrimmed cell only, and inside the template's
 derating of 2.0 on the electromigration limits.
+
+At both ends of the range, every HBT of the bias cell, both buffers and the level shift stays under the 1.6 V limit
+over the sweep (row ``trim_vce_max`` of ``benches/trim.sp``, extracted cells). The highest is the level shift's Y sink
+trimmed down, 1.5223 V at hbt bcs, res wcs, 150 C and 3.15 V, then at the same point the beta helper at 1.5099 V and
+the buffers' tails at 1.4987 V. Trimmed up, the highest is XQ3 at 1.4339 V (hbt wcs, res bcs, -40 C, 2.85 V). The
+latches are not in that bench.
 
 .. list-table:: VCE of the bias cell's HBTs over the sweep, V (headroom bench, extracted)
    :header-rows: 1
@@ -122,19 +130,19 @@ derating of 2.0 on the electromigration limits.
      - 0.6001 (hbt bcs, res wcs, 150 C, 2.85 V)
      - 0.8216 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - XQ3
-     - 1.1033 (hbt bcs, res wcs, 150 C, 3.15 V)
-     - 1.3114 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.1032 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 1.3113 (hbt wcs, res bcs, -40 C, 2.85 V)
    * - XQD3
      - 0.6773 (hbt bcs, res wcs, 150 C, 2.85 V)
      - 0.8789 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - XQH
-     - 0.6724 (hbt wcs, res bcs, -40 C, 2.85 V)
-     - 1.3539 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 0.6725 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.3540 (hbt bcs, res wcs, 150 C, 3.15 V)
    * - XQHD
-     - 0.7528 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 0.9460 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 0.7527 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 0.9459 (hbt wcs, res bcs, -40 C, 2.85 V)
 
-The beta helper carries the library's highest VCE, 1.3539 V, 46 mV under the 1.4 V stretch limit.
+Untrimmed, the beta helper carries the library's highest VCE, 1.3540 V, 46 mV under the 1.4 V stretch limit.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~

@@ -43,7 +43,7 @@ specification's 1.6 V.
        current.
      - ``clatch_vref_1`` puts the diode-connected npn13G2 XQHD in its helper's collector, and the helper feeds about
        0.9 mA into the reference branches beside the block's base current. ``benches/headroom.sp`` takes every HBT of
-       the bias cell into ``vce_max`` and ``vce_min``: over the sweep the helper reaches 1.3539 V (hbt bcs, res wcs,
+       the bias cell into ``vce_max`` and ``vce_min``: over the sweep the helper reaches 1.3540 V (hbt bcs, res wcs,
        150 C, 3.15 V), the highest VCE of the library (doc/bias.rst).
    * - R3 A pair driven from followers exceeds the VCE limit
      - The off side of the output buffer's pair sees two VBE, 1.79 V at tt and 1.92 V at -40 C, wcs.
@@ -172,9 +172,9 @@ specification's 1.6 V.
      - The mirror is fed from a supply-independent reference, and the template study states the limit met, with 10%
        as the goal.
      - ``clatch_vref_1`` takes its reference from a delta-VBE cell and XQ3's VBE, with a supply-cancelling resistor
-       from VCC, so no reference current follows the supply. The tail over the current that 0.28 V drives through a
-       lone load stays within 0.9786 and 1.0418 over the sweep (rows ``tail_follow_low`` and ``tail_follow_high``),
-       which meets the 10% goal.
+       from VCC, so no reference current follows the supply. The supply current per unit of tail over the current
+       that 0.28 V drives through a lone load stays within 0.9621 and 1.0656 over the sweep, the level shift's bleed
+       included (rows ``tail_follow_low`` and ``tail_follow_high``), which meets the 10% goal.
    * - C1 The block's level-shift rule shifts the dividers' clocks twice
      - Input buffer, ``clatch_lshift_1`` and the followers of ``clatch_div2_1`` put the clock pair's emitters at
        VCC - 3 VBE, which is 0.31 V at 3.0 V, 27 C and about 0 V at 2.85 V, -40 C, where the tail needs about 0.2 V.
@@ -277,3 +277,8 @@ specification's 1.6 V.
        ``signoff/headroom.toml`` at both CI corners and over the sweep, with ``clatch_vref_1`` as the bias: the swing
        stays within 4.2% of 0.28 V. The trim rows ``bias_trim_up``, ``bias_trim_down`` and ``bias_trim_current`` of
        ``benches/bias.sp`` judge the trim at the same points.
+   * - F1 Trimmed down, the level shift's sinks pass 1.6 V
+     - VREF_ADJ at VEE + 1.7 V: XQS1 at 1.716 V (hbt bcs, res wcs, 150 C, 3.15 V).
+     - medium
+     - A bleed rppd from each sink's collector.
+     - The row ``trim_vce_max`` of ``benches/trim.sp``.

@@ -150,11 +150,11 @@ Level shift
 -----------
 
 ``clatch_lshift_1`` takes a clock pair at L0 and hands it to the latches' clock inputs at L1. Each input drives an
-Nx 1 emitter follower, and an npn13G2 sink on VREF with a degeneration rppd of the loads' size pulls one unit of
-current, 1 mA, from each. Y follows A and Y_N follows A_N, one VBE under. Both paths have the same followers at the
-same current density. The only difference is the rppd ``XROFS`` (w 5.5 um, l 1 um, 60 ohm at tt) between the emitter
-of the A_N follower and Y_N, which puts Y_N a further 60 mV under Y. Y_N drives the latches' CLK_N, the holding side,
-so the lower CLK_N shortens the hold phase and lengthens the reading phase. This is the level shift block of the
+Nx 1 emitter follower, which an npn13G2 sink on VREF and a bleed resistor to VEE load together with about one unit
+of current, 1 mA (section Sink headroom). Y follows A and Y_N follows A_N, one VBE under. Both paths have the same
+followers at the same current density. The only difference is the rppd ``XROFS`` (w 5.5 um, l 1 um, 60 ohm at tt)
+between the emitter of the A_N follower and Y_N, which puts Y_N a further 60 mV under Y. Y_N drives the latches'
+CLK_N, the holding side, so the lower CLK_N shortens the hold phase and lengthens the reading phase. This is the level shift block of the
 110 GHz static divider in SiGe bipolar technology, which gives the DC offset by a resistor in the first follower of
 the Clk_n path.
 
@@ -186,12 +186,13 @@ the Clk_n path.
      -
      -
 
-The bias sets the follower current near 0.28 V over a load, so the offset is about 0.28 V times the ratio of ``XROFS``
-to a load, two rppd, and stays nearly flat while the sheet resistance, the current and VBE move. It drifts a little
-because the bias cell's current strays from 0.28 V over a load and because the head resistance of an rppd, which has its
-own temperature coefficient and no process corner, is 21% of ``XROFS`` and 8% of a load. The length of ``XROFS`` is a
-whole number of microns, the only lengths on the 5 nm grid that stay on it when drawn 1.5% longer, as the planted fault
-``offset_resistor_length`` draws it, and 1.5% lies clearly past LVS's 1% size tolerance.
+The bias sets the sink's current near 0.28 V over a load, and the bleed's current is a voltage over rppd, so the
+follower current and with it the offset follow the sheet resistance of the loads, and the offset stays near 0.28 V
+times the ratio of ``XROFS`` to a load. It drifts because the bleed's share rises with the supply, the temperature
+and the output level, about 3 mV more offset at the high level than at the low one, and because the head resistance
+of an rppd, which has its own temperature coefficient and no process corner, is 21% of ``XROFS`` and 8% of a load. The
+length of ``XROFS`` is a whole number of microns, the only lengths on the 5 nm grid that stay on it when drawn 1.5%
+longer, as the planted fault ``offset_resistor_length`` draws it, and 1.5% lies clearly past LVS's 1% size tolerance.
 
 .. list-table:: Output levels and offset, V, from
    ``tests/test_lshift.py::test_headroom_and_offset_over_the_sweep`` (schematic, biased by ``clatch_vref_1``
@@ -202,43 +203,50 @@ whole number of microns, the only lengths on the 5 nm grid that stay on it when 
      - tt (3.0 V, 27 C)
      - slow (2.85 V, 125 C, wcs)
    * - Y high
-     - 2.1217 (VCC - 0.8783)
-     - 2.0414 (VCC - 0.8086)
+     - 2.1199 (VCC - 0.8801)
+     - 2.0395 (VCC - 0.8105)
    * - Y low
-     - 1.8446 (VCC - 1.1554)
-     - 1.7641 (VCC - 1.0859)
+     - 1.8455 (VCC - 1.1545)
+     - 1.7655 (VCC - 1.0845)
    * - Y_N high
-     - 2.0611 (VCC - 0.9389)
-     - 1.9837 (VCC - 0.8663)
+     - 2.0587 (VCC - 0.9413)
+     - 1.9815 (VCC - 0.8685)
    * - Y_N low
-     - 1.7845 (VCC - 1.2155)
-     - 1.7067 (VCC - 1.1433)
+     - 1.7875 (VCC - 1.2125)
+     - 1.7107 (VCC - 1.1393)
    * - offset, Y less Y_N, high and low
-     - 0.0606 and 0.0601
-     - 0.0577 and 0.0573
+     - 0.0612 and 0.0580
+     - 0.0580 and 0.0548
 
 Over the sweep of ``cornerHBT`` and ``cornerRES`` (typ, bcs, wcs each), -40 C to 150 C and 2.85 V to 3.15 V, the same
-run gives an offset of 57.0 mV (hbt wcs, res wcs, 150 C, 2.85 V) to 62.6 mV (hbt bcs, res bcs, -40 C, 3.15 V), inside
+run gives an offset of 54.8 mV (hbt wcs, res wcs, 150 C, 2.85 V) to 64.4 mV (hbt bcs, res bcs, 27 C, 3.15 V), inside
 the rows ``lshift_offset_low`` and ``lshift_offset_high`` (50 mV to 70 mV) of ``signoff/headroom.toml``. At tt the
-clock pair of a latch sees 0.337 V while reading (Y high over Y_N low) and 0.217 V while holding (Y_N high over Y
+clock pair of a latch sees 0.332 V while reading (Y high over Y_N low) and 0.213 V while holding (Y_N high over Y
 low). ``tests/test_lshift.py::test_levels_match_hand_calculation`` holds the tt levels to VCC less the VBE of one
-npn13G2 at 0.28 V over a load (0.998 mA), less 0.28 V for the low levels, and less the current times ``XROFS`` (59.8 mV)
-for Y_N, within 5 mV. They agree within 1.6 mV (Y_N high), since the bias cell sets the current a little off 0.28 V
-over a load; on the ideal bias stand-in that preceded the bias cell, which set exactly that, they agreed within
-0.5 mV.
+npn13G2 at the follower's current, less 0.28 V for the low levels, and less that current times ``XROFS`` for Y_N,
+within 5 mV. The hand takes the follower's current as the sink's, 0.28 V plus VT ln 1.5 over ``XRE1``, and the
+bleed's, the collector node's voltage over ``XRB1A`` and ``XRB1B``: 1.0143 mA with Y high and 0.9596 mA with Y low.
+They agree within 3.5 mV (Y_N high and low).
 
 Sink headroom
 ~~~~~~~~~~~~~
 
-A sink straight under its output would see the output less its degeneration drop, up to about 2.1 V (the highest VCE
-below and the 0.78 V that the collector resistor drops), past the 1.6 V limit. As in the follower prototype
-(``benches/template/follower.sp``), a level-shift resistor stands in the sink's collector: three rppd of w 3.02 um and l
-2.745 um, 259 ohm each and 777 ohm or 2.77 loads in all. The Y_N sink stands a further offset lower than the Y sink.
-2.77 loads centre the span of both sinks in the window of 0.45 V to 1.4 V. Three loads (840 ohm) left the Y_N sink at
-0.4614 V at hbt wcs, res bcs, -40 C, 2.85 V, 11 mV over the floor, and 2 2/3 loads (747 ohm) brought the Y sink to
-1.3543 V at hbt bcs, res wcs, 150 C, 3.15 V, 46 mV under the stretch limit (the same sweep on a schematic with those
-resistors, biased by the ideal stand-in that preceded the bias cell; with 2.77 loads that run gave 0.5219 V to
-1.3247 V).
+A sink straight under its output would see the output less its degeneration drop, up to about 2.1 V, past the
+1.6 V limit. As in the follower prototype (``benches/template/follower.sp``), a level-shift resistor stands in the
+sink's collector: three rppd of w 3.02 um and l 2.745 um, 259 ohm each and 777 ohm in all.
+
+The trim of the bias cell moves the sink's current with every tail's, by 20% or more at either end. A level-shift
+resistor that carried the sink's current alone would drop less when the tails are trimmed down, and the sink's
+collector would rise towards the output by the drop that was lost. Each follower's current is therefore shared
+between the sink and a bleed from the sink's collector to VEE, ``XRB1A`` and ``XRB1B`` in series (4.3 kohm at tt),
+which carries about 0.3 mA of it. The bleed's current is the collector's voltage over rppd, which the trim does
+not move, so the drop over the level-shift resistor, and with it the sink's VCE, moves less. The sink's degeneration
+``XRE1`` is 1.5 loads long, so that sink and bleed together carry about one unit. The bleed's lower rppd is 1 um wide
+for its 0.4 mA at most (the template's 1.2 mA per um of rppd, halved by its derating), and its upper rppd has the
+level-shift resistor's size, because the generator sizes every resistor on a sink's collector for the sink's whole
+unit. The bleed's share rises with the supply, the temperature and the output level, so the level shift's supply
+current spreads wider than a tail's, over 0.962 to 1.066 of the current that 0.28 V drives through a load (rows
+``tail_follow_low`` and ``tail_follow_high`` over the sweep).
 
 .. list-table:: VCE, V, from ``tests/test_lshift.py::test_headroom_and_offset_over_the_sweep`` (schematic, biased
    by ``clatch_vref_1`` untrimmed, each HBT with A high and with A low)
@@ -250,28 +258,55 @@ resistors, biased by the ideal stand-in that preceded the bias cell; with 2.77 l
      - lowest over the sweep
      - highest over the sweep
    * - follower XQF1 (Y)
-     - 0.8783 / 1.1554
-     - 0.8086 / 1.0859
-     - 0.7551 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 1.2258 (hbt wcs, res bcs, -40 C, 3.15 V)
+     - 0.8801 / 1.1545
+     - 0.8105 / 1.0845
+     - 0.7569 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 1.2262 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - follower XQF2 (Y_N)
-     - 1.1553 / 0.8782
-     - 1.0858 / 0.8085
-     - 0.7551 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 1.2257 (hbt wcs, res bcs, -40 C, 3.15 V)
+     - 1.1539 / 0.8794
+     - 1.0837 / 0.8097
+     - 0.7563 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 1.2254 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - sink XQS1 (Y)
-     - 1.0504 / 0.7810
-     - 0.9948 / 0.7242
-     - 0.5843 (hbt wcs, res bcs, -40 C, 2.85 V)
-     - 1.3153 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 1.0033 / 0.7743
+     - 0.9475 / 0.7179
+     - 0.5973 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.2313 (hbt bcs, res wcs, 150 C, 3.15 V)
    * - sink XQS2 (Y_N)
-     - 0.7225 / 0.9915
-     - 0.6682 / 0.9385
-     - 0.5257 (hbt wcs, res bcs, -40 C, 2.85 V)
-     - 1.2576 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 0.7259 / 0.9522
+     - 0.6720 / 0.8989
+     - 0.5504 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.1791 (hbt bcs, res wcs, 150 C, 3.15 V)
 
-Every HBT conducts in both states. The tightest margins are 76 mV over the floor on the Y_N sink and 85 mV under the
-stretch limit on the Y sink.
+Every HBT conducts in both states. The tightest margins are 100 mV over the floor on the Y_N sink and 169 mV under
+the stretch limit on the Y sink. The Y_N sink stands an offset lower than the Y sink.
+
+At the ends of the trim range, ``benches/trim.sp`` runs the extracted level shift in both input states on a bias cell
+with VREF_ADJ at VEE and on one with it at VEE + 1.7 V, and the row ``trim_vce_max`` holds every HBT under 1.6 V.
+The table gives each HBT's extremes over both states and the 88 points of ``make sweep``.
+
+.. list-table:: VCE at the trim ends, V, from ``make sweep`` (``benches/trim.sp``, extracted)
+   :header-rows: 1
+
+   * - device
+     - VREF_ADJ at VEE, lowest to highest
+     - VREF_ADJ at VEE + 1.7 V, lowest to highest
+   * - follower XQF1 (Y)
+     - 0.7648 to 1.2367
+     - 0.7436 to 1.2161
+   * - follower XQF2 (Y_N)
+     - 0.7641 to 1.2358
+     - 0.7429 to 1.2154
+   * - sink XQS1 (Y)
+     - 0.3696 to 1.0390
+     - 0.8209 to 1.5223
+   * - sink XQS2 (Y_N)
+     - 0.3142 to 0.9799
+     - 0.7822 to 1.4805
+
+Trimmed down, the Y sink reaches 1.5223 V at hbt bcs, res wcs, 150 C and 3.15 V, 78 mV under the limit. Trimmed up,
+the sinks carry more current and fall to 0.3142 V at hbt wcs, res bcs, -40 C and 2.85 V, under the 0.45 V floor,
+which the untrimmed cells hold and the trim ends do not (doc/bias.rst, section Figures).
 
 .. list-table:: Input capacitance, pF, from ``benches/char/capacitance_lshift.sp`` (schematic, tt, biased by
    ``clatch_vref_1`` untrimmed, outputs unloaded)
@@ -281,18 +316,17 @@ stretch limit on the Y sink.
      - charge over the 0.28 V step
      - small-signal at 1 GHz, mean over the step
    * - A
-     - 0.00187
-     - 0.00187
+     - 0.00195
+     - 0.00195
    * - A_N
-     - 0.00187
-     - 0.00187
+     - 0.00195
+     - 0.00195
    * - VREF
      -
-     - 0.0158
+     - 0.0112
 
-A and A_N see mostly the follower's base-collector capacitance, since its emitter follows the base. VREF sees about four
-times a buffer tail's 0.0037 pF (``benches/char/capacitance.sp``): each sink's collector swings against its base by
-about 777 ohm over the 0.31 kohm of degeneration and emitter, 2.5 times, which multiplies its base-collector
-capacitance. The pin statement ``cells/clatch_lshift_1.pins.yaml`` carries 0.0019 pF for A and A_N and 0.0158 pF for
-VREF. On the ideal bias stand-in that preceded the bias cell the same bench gave 0.0157 pF for VREF and the same
-figures for A and A_N.
+A and A_N see mostly the follower's base-collector capacitance, since its emitter follows the base. VREF sees about
+three times a buffer tail's 0.0037 pF (``benches/char/capacitance.sp``): each sink's collector swings against its
+base by its load, the 777 ohm of level-shift resistor beside the 4.3 kohm bleed, over the 0.45 kohm of degeneration
+and emitter, 1.5 times, which multiplies its base-collector capacitance. The pin statement
+``cells/clatch_lshift_1.pins.yaml`` carries 0.00195 pF for A and A_N and 0.0112 pF for VREF.

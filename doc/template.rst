@@ -120,8 +120,9 @@ Supply, swing and bias
 The supply is 3.0 V between VCC and VEE, with 2.85 V and 3.15 V as its ends. The unit tail is 1.0 mA, so
 ``clatch_buf_1`` runs one unit and ``clatch_buf_2`` two. The loads are rppd, because its temperature coefficient of
 170 ppm/K keeps the swing nearly flat. A load of ``clatch_buf_1`` is w=3.02u l=2.995u, 280.0 ohm at tt and 27 C
-(ngspice operating point), and the loads of ``clatch_buf_2`` are w=6.08u l=3.01u, 139.98 ohm. Every tail resistor
-matches the loads, so the degeneration voltage equals the swing.
+(ngspice operating point), and the loads of ``clatch_buf_2`` are w=6.08u l=3.01u, 139.98 ohm. Every tail resistor under
+a pair matches the loads, so the degeneration voltage equals the swing. The level shift's sinks take 1.5 loads,
+because a bleed shares their followers' current (doc/latches.rst, section Sink headroom).
 
 A conducting pair transistor sits at one VBE less the swing, whatever the supply, so the swing has a window. It must
 be at least 0.25 V (the specification's swing row), and at most the lowest VBE of a conducting pair transistor less
@@ -146,10 +147,10 @@ at both CI corners and over the sweep.
      - 0.2684 V (hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
    * - ``tail_follow_low``, ``tail_follow_high``
      - 0.9 to 1.1 of the current that 0.28 V drives through a lone load at the same corner
-     - 0.9786 to 1.0418
+     - 0.9621 to 1.0656
    * - ``vref_base``
      - at most 6.0 uA of VREF current per mA of tail
-     - 5.710 uA (hbt wcs, res bcs, 150 C, 3.15 V)
+     - 5.228 uA (hbt wcs, res bcs, 150 C, 2.85 V)
 
 Headroom
 --------
@@ -163,7 +164,8 @@ Each device role of the library has a prototype stage in ``benches/template/``, 
 bench ``roles`` of the sweep, biased by ``clatch_vref_1``. These prototypes fixed the topology that the latches, the
 level shift and the output buffer use. The reference mirror prototype takes its reference current from an ideal
 mirror and stays as the study that chose the collector diode of the beta helper; the bias cell itself departs from
-it (doc/bias.rst). The cells themselves are judged on their extracted netlists by ``benches/headroom.sp``.
+it (doc/bias.rst). The level shift departs from the follower prototype by a bleed resistor on each sink's collector,
+which keeps its sinks under the limit when the bias is trimmed down (doc/latches.rst, section Sink headroom). The cells themselves are judged on their extracted netlists by ``benches/headroom.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +259,7 @@ routed DEF of a block and checks every stack's cuts against the current of its o
 and the rail's drop, and the run from each rail end to the nearest stack.
 
 VREF runs along a row from the bias cell at one end and feeds the tails' bases. The sweep's largest base current is
-5.72 uA per mA of tail (row ``vref_base``, limit 6.0), so a row of 0.05 mA/um draws 0.3 uA/um. On the 1.0 um Metal3
+5.23 uA per mA of tail (row ``vref_base``, limit 6.0), so a row of 0.05 mA/um draws at most 0.3 uA/um. On the 1.0 um Metal3
 rail (0.103 ohm per square) a 400 um row drops j r L^2 / 2 = 2.47 mV at its far end, under the 2.8 mV limit. A
 degenerated tail moves by the drop over the degeneration voltage plus VT, so the far tails run 0.81% low. A second
 simulation of ``clatch_buf_1`` with its VREF lowered by that drop gives 0.73% (``tests/test_budget.py``). A longer
@@ -390,8 +392,8 @@ with the same edge mirrored, and loads Y and Y_N with the same capacitor. This i
 output's crossing at the same share of the levels that the output settles at before and after the edge, and the slew
 is taken between the two slew shares of those levels. The crossing of Y - Y_N after that of A - A_N is kept only as the
 ``crossing_ps`` column of ``build/char/CELL.CORNER.csv``, because the level shift's 60 mV offset between Y and Y_N
-moves it by several picoseconds (0.4 ps rising and 3.6 ps falling at tt, against single-ended delays of 1.3 ps to
-2.8 ps). Liberty gets arcs from both A and A_N to both outputs, with the same tables, so that a timer can follow
+moves it by several picoseconds (0.4 ps rising and 3.5 ps falling at tt, against single-ended delays of 1.3 ps to
+2.7 ps). Liberty gets arcs from both A and A_N to both outputs, with the same tables, so that a timer can follow
 either net of a pair.
 
 .. list-table::
@@ -441,8 +443,8 @@ clatchgen refuses a grid that is not four rising positive numbers, shares that a
 waveform that does not rise from share 0 to share 1, a specify index past the grid, a time step over a quarter of
 the shortest slew, a constraint grid that is not two rising positive numbers and a search resolution over 1 ps. ``clatchgen views`` refuses a table whose slew or load lies off the grid, or that lacks a point.
 
-The table below gives the delay from A and the output slew at 8 ps and 8 fF, from ``make char`` on 2026-12-20 (24
-jobs in 208 s on two workers).
+The table below gives the delay from A and the output slew at 8 ps and 8 fF, from ``make char`` on 2026-12-20 (112
+jobs, the latches' among them, in 602 s on two workers).
 
 .. list-table::
    :header-rows: 1
@@ -479,16 +481,16 @@ jobs in 208 s on two workers).
      - 3.98 ps, 4.03 ps
    * - ``clatch_lshift_1``
      - tt
-     - 1.31 ps, 8.36 ps
-     - 1.58 ps, 8.58 ps
-     - 2.57 ps, 8.85 ps
-     - 2.85 ps, 9.15 ps
+     - 1.27 ps, 8.31 ps
+     - 1.51 ps, 8.53 ps
+     - 2.48 ps, 8.76 ps
+     - 2.74 ps, 9.07 ps
    * - ``clatch_lshift_1``
      - slow
-     - 1.68 ps, 8.46 ps
-     - 2.09 ps, 8.83 ps
-     - 3.01 ps, 9.09 ps
-     - 3.43 ps, 9.74 ps
+     - 1.63 ps, 8.38 ps
+     - 2.01 ps, 8.76 ps
+     - 2.91 ps, 8.96 ps
+     - 3.31 ps, 9.59 ps
 
 ``signoff run signoff/clatchgen.toml --only liberty,arcs,rebuilt`` on these tables passed every item of the three
 cells. Its 240 delay and slew runs lay within 2.9% of the tables and never more than 0.27 ps from them, for example

@@ -84,3 +84,24 @@ def stub_port_mismatches(stubs, names):
         if found.get(name) != ports:
             mismatches.append(name)
     return mismatches
+
+
+def stopping_copy(stubs, folder):
+    """A copy of the stand-in file STUBS in FOLDER whose clatch_buf_2 stops
+    the transient at 20 ns: from there its supply takes the root of a
+    negative number, and ngspice gives up with every value still readable."""
+    stopping = Path(folder) / "stopping.spice"
+    text = Path(stubs).read_text()
+    assert ".ends clatch_buf_2" in text
+    stopping.write_text(text.replace(".ends clatch_buf_2", "BSTOP VCC VEE I = 1m * sqrt((20n - time) / 20n)\n"
+                                     ".ends clatch_buf_2"))
+    return stopping
+
+
+def renamed_copy(stubs, folder, old, new):
+    """A copy of the stand-in file STUBS in FOLDER with the first OLD, which it must hold, written as NEW."""
+    renamed = Path(folder) / "renamed.spice"
+    text = Path(stubs).read_text()
+    assert old in text
+    renamed.write_text(text.replace(old, new, 1))
+    return renamed

@@ -6,7 +6,7 @@ import pytest
 import yaml
 
 from clatchgen import netlist
-from spice import ROOT, bench_deck, run_ngspice, stub_port_mismatches
+from spice import ROOT, bench_deck, renamed_copy, run_ngspice, stopping_copy, stub_port_mismatches
 
 BENCH = ROOT / "benches/bias.sp"
 STUBS = ROOT / "tests/cases/bias/stub_cells.spice"
@@ -112,11 +112,7 @@ def test_figure_just_past_its_limit_reads_outside(tmp_path, figure, least, most,
 
 
 def test_missing_hbt_gives_no_figures(tmp_path):
-    renamed = tmp_path / "renamed.spice"
-    text = STUBS.read_text()
-    assert "XQH collector" in text
-    renamed.write_text(text.replace("XQH collector", "XQX collector", 1))
-    result, figures = run(tmp_path, cells=renamed)
+    result, figures = run(tmp_path, cells=renamed_copy(STUBS, tmp_path, "XQH collector", "XQX collector"))
     assert "bias: no figures, 1 readings failed" in result.stdout
     assert not FIGURES & set(figures)
 
@@ -150,13 +146,7 @@ def test_zero_stated_current_gives_no_figures(tmp_path):
 
 
 def test_run_that_stops_early_gives_no_figures(tmp_path):
-    # From 20 ns the stand-in's supply takes the root of a negative number,
-    # and the transient gives up there with every value still readable.
-    stopping = tmp_path / "stopping.spice"
-    text = STUBS.read_text()
-    stopping.write_text(text.replace(".ends clatch_buf_2", "BSTOP VCC VEE I = 1m * sqrt((20n - time) / 20n)\n"
-                                     ".ends clatch_buf_2"))
-    result, figures = run(tmp_path, cells=stopping)
+    result, figures = run(tmp_path, cells=stopping_copy(STUBS, tmp_path))
     assert "Timestep too small" in result.stdout + result.stderr
     assert "bias: no figures, 1 readings failed" in result.stdout
     assert not FIGURES & set(figures)

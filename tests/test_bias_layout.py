@@ -106,7 +106,7 @@ def test_directions_behind_resistors():
 
 
 def test_resistors_over_the_row_and_the_ring_stand_apart(table_data):
-    # the level shift's seven upper resistors push each other apart until every
+    # the level shift's nine upper resistors push each other apart until every
     # pair clears the implant spaces, and the ring then clears the row's end ties
     builder = cell.Builder(netlist.parse(ROOT / "cells/clatch_lshift_1.spice"), RuleTable(table_data),
                            template.load(ROOT / "template/cml.yaml"))

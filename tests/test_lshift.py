@@ -16,11 +16,13 @@ OFFSET = 0.060           # V, Y over Y_N at tt, the design's 60 ohm at 1 mA
 
 # Y and Y_N of the hand calculation agree with ngspice within 5 mV. They
 # differ by the follower current, which the bias cell and the sinks' base
-# currents set near 0.28 V over a load. On clatch_vref_1 at tt the gap came
-# out at 1.6 mV or less (Y_N high). 5 mV is under a tenth of the offset, so
-# an offset of half or twice its size, or a VBE at half or twice the current
+# currents set near the hand's; at tt they came out within 3.5 mV (Y_N high
+# and low). 5 mV is under a tenth of the offset, so an
+# offset of half or twice its size, or a VBE at half or twice the current
 # (18 mV), fails, and a missing VBE (0.88 V) fails by far.
 TOLERANCE = 0.005
+VT = 0.02585             # V, kT/q at 27 C
+VBE_GUESS = 0.88         # V, a follower near one unit at tt, only to place the bleed's node
 
 
 def sizes(name):
@@ -28,10 +30,30 @@ def sizes(name):
     return device.params["w"] * 1e6, device.params["l"] * 1e6
 
 
-def hand_current():
-    # The bias sets 0.28 V over a load-size rppd, and each sink has the same
-    # degeneration (XRE1), so each follower carries that current.
-    return SWING / rppd_ohm(*sizes("XRE1"))
+def ohm(*names):
+    return sum(rppd_ohm(*sizes(name)) for name in names)
+
+
+def sink_current():
+    # The bias sets 0.28 V over a load-size rppd at a unit tail's VBE. XRE1
+    # is longer than a load, so the sink runs at less current, its VBE is
+    # VT ln of the ratio lower, and that much more stands over XRE1.
+    buffer = next(device for device in netlist.parse(ROOT / "cells/clatch_buf_1.spice").devices
+                  if device.name == "XRL1")
+    load = rppd_ohm(buffer.params["w"] * 1e6, buffer.params["l"] * 1e6)
+    return (SWING + VT * math.log(ohm("XRE1") / load)) / ohm("XRE1")
+
+
+def follower_current(level):
+    # The sink's current and the bleed's both pass the three XRS, and the
+    # bleed takes the collector node's voltage over its two rppd.
+    chain, bleed = ohm("XRS1A", "XRS1B", "XRS1C"), ohm("XRB1A", "XRB1B")
+    return (sink_current() + level / bleed) / (1 + chain / bleed)
+
+
+def guessed_levels():
+    high = VCC - VBE_GUESS
+    return {"y_high": high, "y_low": high - SWING, "y_n_high": high - OFFSET, "y_n_low": high - SWING - OFFSET}
 
 
 @pytest.fixture(scope="module")
@@ -66,41 +88,37 @@ end
 
 @pytest.fixture(scope="module")
 def vbe(tmp_path_factory):
-    # one npn13G2 Nx 1 for each input level, its collector at VCC and its base
-    # at the level, so that it has the follower's VCE and self-heating, and
-    # the hand calculation's current drawn from its emitter
+    # one npn13G2 Nx 1 for each output level, its collector at VCC and its
+    # base at the input level, so that it has the follower's VCE and
+    # self-heating, and the hand calculation's current drawn from its emitter
     work = tmp_path_factory.mktemp("vbe")
-    (work / "bench.sp").write_text(f"""* VBE of one npn13G2 at the follower's current and VCE, tt
-.lib cornerHBT.lib hbt_typ
-VCC VCC 0 {VCC}
-VLOW LOW 0 {VCC - SWING}
-XQHIGH VCC VCC EHIGH 0 npn13G2 Nx=1
-XQLOW VCC LOW ELOW 0 npn13G2 Nx=1
-IHIGH EHIGH 0 {hand_current()}
-ILOW ELOW 0 {hand_current()}
-.control
-op
-let vbe = v(vcc) - v(ehigh)
-echo "vbe_high = $&vbe"
-let vbe = v(low) - v(elow)
-echo "vbe_low = $&vbe"
-.endc
-.end
-""")
-    print(f"running ngspice on one npn13G2 at {hand_current() * 1e3:.4f} mA")
+    lines = ["* VBE of one npn13G2 at the follower's current and VCE, tt", ".lib cornerHBT.lib hbt_typ",
+             f"VCC VCC 0 {VCC}", f"VLOW LOW 0 {VCC - SWING}"]
+    for name, level in guessed_levels().items():
+        base = "LOW" if name.endswith("low") else "VCC"
+        lines += [f"XQ{name} VCC {base} E{name} 0 npn13G2 Nx=1", f"I{name} E{name} 0 {follower_current(level)}"]
+    lines += [".control", "op"]
+    for name in guessed_levels():
+        base = "low" if name.endswith("low") else "vcc"
+        lines += [f"let vbe = v({base}) - v(e{name})", f'echo "vbe_{name} = $&vbe"']
+    (work / "bench.sp").write_text("\n".join(lines + [".endc", ".end", ""]))
+    currents = ", ".join(f"{follower_current(level) * 1e3:.4f}" for level in guessed_levels().values())
+    print(f"running ngspice on one npn13G2 at {currents} mA")
     result, figures = run_ngspice(work)
     assert result.returncode == 0, result.stderr[-2000:]
-    assert {"vbe_high", "vbe_low"} <= set(figures), result.stdout[-2000:]
+    assert {f"vbe_{name}" for name in guessed_levels()} <= set(figures), result.stdout[-2000:]
     return figures
 
 
 def test_levels_match_hand_calculation(levels, vbe):
-    offset = hand_current() * rppd_ohm(*sizes("XROFS"))
-    hand = {"y_high": VCC - vbe["vbe_high"], "y_low": VCC - SWING - vbe["vbe_low"]}
-    hand |= {"y_n_high": hand["y_high"] - offset, "y_n_low": hand["y_low"] - offset}
-    print(f"VBE {vbe['vbe_high']:.4f} V high and {vbe['vbe_low']:.4f} V low, offset {offset * 1e3:.2f} mV")
+    hand = {}
+    for name, level in guessed_levels().items():
+        input_drop = SWING if name.endswith("low") else 0.0
+        offset = follower_current(level) * ohm("XROFS") if name.startswith("y_n") else 0.0
+        hand[name] = VCC - input_drop - vbe[f"vbe_{name}"] - offset
+        print(f"{name}: follower {follower_current(level) * 1e3:.4f} mA, VBE {vbe[f'vbe_{name}']:.4f} V, "
+              f"offset {offset * 1e3:.2f} mV, hand {hand[name]:.4f} V, ngspice {levels[name]:.4f} V")
     for name, value in hand.items():
-        print(f"{name}: hand {value:.4f} V, ngspice {levels[name]:.4f} V")
         assert abs(levels[name] - value) < TOLERANCE
 
 

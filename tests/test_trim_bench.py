@@ -2,7 +2,7 @@
 
 import pytest
 
-from spice import ROOT, bench_deck, run_ngspice, stub_port_mismatches
+from spice import ROOT, bench_deck, renamed_copy, run_ngspice, stopping_copy, stub_port_mismatches
 from test_headroom_bench import coverage_gaps
 
 BENCH = ROOT / "benches/trim.sp"
@@ -53,11 +53,7 @@ def test_sink_just_past_the_limit_reads_outside(tmp_path, value, outside):
 
 
 def test_unreadable_node_gives_no_figure(tmp_path):
-    renamed = tmp_path / "renamed.spice"
-    text = STUBS.read_text()
-    assert "BC2 c2 VEE" in text
-    renamed.write_text(text.replace("BC2 c2 VEE", "BC2 cx VEE", 1))
-    result, figures = run(tmp_path, cells=renamed)
+    result, figures = run(tmp_path, cells=renamed_copy(STUBS, tmp_path, "BC2 c2 VEE", "BC2 cx VEE"))
     assert "trim: no figures" in result.stdout
     assert "vce_max" not in figures
 
@@ -71,13 +67,7 @@ def test_missing_cell_gives_no_figure(tmp_path):
 
 
 def test_run_that_stops_early_gives_no_figure(tmp_path):
-    # From 20 ns the stand-in's supply takes the root of a negative number,
-    # and the transient gives up there with every value still readable.
-    stopping = tmp_path / "stopping.spice"
-    text = STUBS.read_text()
-    stopping.write_text(text.replace(".ends clatch_buf_2", "BSTOP VCC VEE I = 1m * sqrt((20n - time) / 20n)\n"
-                                     ".ends clatch_buf_2"))
-    result, figures = run(tmp_path, cells=stopping)
+    result, figures = run(tmp_path, cells=stopping_copy(STUBS, tmp_path))
     assert "Timestep too small" in result.stdout + result.stderr
     assert "trim: no figures, 1 readings failed" in result.stdout
     assert "vce_max" not in figures

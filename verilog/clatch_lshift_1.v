@@ -17,10 +17,10 @@ module clatch_lshift_1 (A, A_N, Y, Y_N, VREF, VCC, VEE);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (1.314, 1.583);
-    (A => Y_N) = (2.571, 2.848);
-    (A_N => Y) = (1.314, 1.583);
-    (A_N => Y_N) = (2.571, 2.848);
+    (A => Y) = (1.266, 1.514);
+    (A => Y_N) = (2.483, 2.744);
+    (A_N => Y) = (1.266, 1.514);
+    (A_N => Y_N) = (2.483, 2.744);
   endspecify
 
 endmodule

@@ -27,7 +27,9 @@ Circuit
 -------
 
 The reference is a delta-VBE cell of npn13G2 and rppd only, in the manner of a Widlar bandgap, with the beta helper of
-a current mirror on its output.
+a current mirror on its output. VREF takes no capacitor beyond the cells' bases and its own rail, because the loop
+through XQ3, XQD3, XQH, VREF and XR2 back to C2 has no compensation for one: 2 pF on VREF oscillates at hbt bcs,
+res wcs, -40 C and 3.15 V with the 13 units of ``div4_top`` on it.
 
 * XQ1 (Nx 1, diode-connected) and XQ2 (Nx 8, with XR3 in its emitter) take their currents from VREF through XR1 and
   XR2. XQ2's current times XR3 is about VT ln(8 I1 / I2), a voltage that rises in proportion to

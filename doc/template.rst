@@ -263,7 +263,9 @@ VREF runs along a row from the bias cell at one end and feeds the tails' bases. 
 rail (0.103 ohm per square) a 400 um row drops j r L^2 / 2 = 2.47 mV at its far end, under the 2.8 mV limit. A
 degenerated tail moves by the drop over the degeneration voltage plus VT, so the far tails run 0.81% low. A second
 simulation of ``clatch_buf_1`` with its VREF lowered by that drop gives 0.73% (``tests/test_budget.py``). A longer
-row needs the bias cell in its middle or a second bias cell.
+row needs the bias cell in its middle or a second bias cell. VREF takes no capacitor beyond the cells' bases and its own
+rail, because the bias cell's loop has no compensation for one: 2 pF on VREF oscillates at hbt bcs, res wcs, -40 C
+and 3.15 V (doc/bias.rst, section Circuit).
 
 ``clatchgen budget`` checks these numbers on every build, and checks that no library cell draws more than 0.05 mA per
 um of its width.
@@ -508,6 +510,11 @@ The kit's npn13G2 model heats itself, and the voltage of its thermal node is the
 records each device's junction temperature in both input states and the hottest junction of every run. At slow,
 every HBT of the three cells runs above the models' 125 C (the tails of the buffers at 134.8 C and 135.5 C, the level
 shift's followers at 136.2 C), so every figure at slow is marked extrapolated. At tt the hottest junction is 40.4 C.
+
+Two parts of the views are not built yet (``signoff/pending``). The static supply power and the switching energy are
+not characterised, so Liberty carries no ``leakage_power`` or ``internal_power``. Every input capacitance in the pin
+statements and both Liberty files is the schematic's at tt. The extracted cells load their drivers more, most at the
+latches' D and clock pins and at the slow corner, and are not characterised yet.
 
 Latches
 ~~~~~~~

@@ -64,7 +64,7 @@ Every run must be full of cuts: no gap along or across it and no end of it may l
 
 ## Characterisation
 
-`make char` extracts `clatch_buf_1`, `clatch_buf_2`, `clatch_lshift_1` and both latches with `signoff extract` and runs `clatchgen char`, which times every arc single-ended, pin to pin, on the extracted netlists at the Liberty corners tt and slow, over the grid of four input slews by four loads in the `char` section of `template/cml.yaml`, at thresholds taken as shares of each pin's own stated levels. For the latches it also finds setup and hold on a 2 by 2 grid and the least clock pulse width by a secant search limited by a count of steps. Each job carries its netlist, deck and `.spiceinit` as text and runs in a scratch folder on one ngspice thread, through a local process pool (`-j`) or, with `--scheduler ADDRESS`, on a Dask distributed scheduler. The tables go to `build/char/CELL.CORNER.csv`, with each HBT's junction temperature (figures above the models' 125 C are marked extrapolated), and `clatchgen views` writes them into Liberty and the Verilog `specify` delays. Leakage, switching energy and the measured table are not built yet (see `signoff/pending`).
+`make char` extracts `clatch_buf_1`, `clatch_buf_2`, `clatch_lshift_1` and both latches with `signoff extract` and runs `clatchgen char`, which times every arc single-ended, pin to pin, on the extracted netlists at the Liberty corners tt and slow, over the grid of four input slews by four loads in the `char` section of `template/cml.yaml`, at thresholds taken as shares of each pin's own stated levels. For the latches it also finds setup and hold on a 2 by 2 grid and the least clock pulse width by a secant search limited by a count of steps. Each job carries its netlist, deck and `.spiceinit` as text and runs in a scratch folder on one ngspice thread, through a local process pool (`-j`) or, with `--scheduler ADDRESS`, on a Dask distributed scheduler. The tables go to `build/char/CELL.CORNER.csv`, with each HBT's junction temperature (figures above the models' 125 C are marked extrapolated), and `clatchgen views` writes them into Liberty and the Verilog `specify` delays. Leakage and switching energy are not built yet. Every input capacitance in the pin statements and both Liberty files is the schematic's at tt. The extracted cells load their drivers more, most at the latches' D and clock pins and at the slow corner, and are not characterised yet (see `signoff/pending`).
 
 ## Routed block
 

@@ -13,7 +13,7 @@
 * and bleed together draw about 0.28 V over a load.
 * The bleed's upper rppd takes the sink's collector current that the
 * generator sizes every resistor on that net for; its lower one carries the
-* bleed's 0.4 mA at most and is 1 um wide.
+* bleed's 0.43 mA at most (trimmed down, 150 C, 3.15 V) and is 1 um wide.
 .subckt clatch_lshift_1 A A_N Y Y_N VREF VCC VEE
 XQF1 VCC A Y VEE npn13G2 Nx=1
 XQF2 VCC A_N OFS VEE npn13G2 Nx=1

@@ -242,9 +242,10 @@ between the sink and a bleed from the sink's collector to VEE, ``XRB1A`` and ``X
 which carries about 0.3 mA of it. The bleed's current is the collector's voltage over rppd, which the trim does
 not move, so the drop over the level-shift resistor, and with it the sink's VCE, moves less. The sink's degeneration
 ``XRE1`` is 1.5 loads long, so that sink and bleed together carry about one unit. The bleed's lower rppd is 1 um wide
-for its 0.4 mA at most (the template's 1.2 mA per um of rppd, halved by its derating), and its upper rppd has the
-level-shift resistor's size, because the generator sizes every resistor on a sink's collector for the sink's whole
-unit. The bleed's share rises with the supply, the temperature and the output level, so the level shift's supply
+for its 0.43 mA at most, under the template's 1.2 mA per um of rppd halved by its derating (trimmed down, hbt bcs,
+res bcs, 150 C, 3.15 V, on the schematic, ``tests/test_lshift.py::test_bleed_current_stays_within_its_width``). Its
+upper rppd has the level-shift resistor's size, because the generator sizes every resistor on a sink's collector for
+the sink's whole unit. The bleed's share rises with the supply, the temperature and the output level, so the level shift's supply
 current spreads wider than a tail's, over 0.962 to 1.066 of the current that 0.28 V drives through a load (rows
 ``tail_follow_low`` and ``tail_follow_high`` over the sweep).
 

@@ -215,3 +215,54 @@ def test_headroom_and_offset_over_the_sweep(tmp_path):
     values = sorted(figures["offset_xh"] + figures["offset_xl"])
     print(f"offset {values[0][0] * 1e3:.1f} mV ({values[0][1]}) to {values[-1][0] * 1e3:.1f} mV ({values[-1][1]})")
     assert 0.05 <= values[0][0] and values[-1][0] <= 0.07
+
+
+# The bleed's current rises with the supply and the temperature, so the
+# hottest and coldest points at the high supply bound it.
+BLEED_POINTS = [(-40, 3.15), (150, 3.15)]
+
+
+def bleed_deck(hbt, res):
+    lines = [f"* level shift's bleed at hbt {hbt}, res {res}", f".lib cornerHBT.lib hbt_{hbt}",
+             f".lib cornerRES.lib res_{res}", f".include {CELL}", f".include {BIAS}", "VCC VCC 0 3.0",
+             f"VDROP VCC LOW {SWING}", ".option rshunt=1e12"]
+    for trim, adjust in (("open", None), ("up", 0.0), ("down", 1.7)):
+        if adjust is not None:
+            lines.append(f"VADJ_{trim} ADJ_{trim} 0 {adjust}")
+        lines.append(f"XBIAS_{trim} ADJ_{trim} VREF_{trim} VCC 0 clatch_vref_1")
+        lines.append(f"XH_{trim} VCC LOW YH_{trim} YNH_{trim} VREF_{trim} VCC 0 clatch_lshift_1")
+        lines.append(f"XL_{trim} LOW VCC YL_{trim} YNL_{trim} VREF_{trim} VCC 0 clatch_lshift_1")
+    lines.append(".control")
+    for index, (temp, vdd) in enumerate(BLEED_POINTS):
+        lines += [f"option temp={temp}", f"alter VCC dc={vdd}", "op"]
+        for trim in ("open", "up", "down"):
+            for x in ("xh", "xl"):
+                for side in ("1", "2"):
+                    # the follower's emitter current less the sink's collector current
+                    lines += [f"let bleed = -@q.{x}_{trim}.xqf{side}.qnpn13g2[ie] - @q.{x}_{trim}.xqs{side}.qnpn13g2[ic]",
+                              f'echo "bleed_{trim}_{x}{side}_{index} = $&bleed"']
+        lines.append("destroy all")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def test_bleed_current_stays_within_its_width(tmp_path):
+    # Each bleed's lower rppd carries its whole current, at most the
+    # template's current per um of rppd over its derating, untrimmed and at
+    # both ends of the trim range.
+    budget = yaml.safe_load((ROOT / "template/cml.yaml").read_text())["electromigration"]
+    width, _ = sizes("XRB1B")
+    assert sizes("XRB2B") == sizes("XRB1B")
+    limit = width * budget["rppd_ma_per_um"] / budget["derating"] / 1000
+    found = []
+    for hbt, res in CORNERS:
+        (tmp_path / "bench.sp").write_text(bleed_deck(hbt, res))
+        result, figures = run_ngspice(tmp_path)
+        assert result.returncode == 0 and len(figures) == 12 * len(BLEED_POINTS), result.stdout[-2000:]
+        for name, value in figures.items():
+            _, trim, instance, index = name.split("_")
+            temp, vdd = BLEED_POINTS[int(index)]
+            found.append((value, f"{trim}, {instance}, hbt {hbt}, res {res}, {temp} C, {vdd} V"))
+    found.sort()
+    print(f"bleed {found[0][0] * 1e3:.4f} mA ({found[0][1]}) to {found[-1][0] * 1e3:.4f} mA ({found[-1][1]}), "
+          f"limit {limit * 1e3:.4f} mA")
+    assert found[0][0] > 0 and found[-1][0] <= limit

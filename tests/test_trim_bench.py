@@ -19,7 +19,7 @@ FOLLOWER_LOW = 1.18
 def run(tmp_path, changes=None, cells=STUBS):
     bench_deck(tmp_path, BENCH, [cells], NOMINAL | (changes or {}), "* trim bench on stand-in cells")
     print("running the trim bench with", changes or "the nominal levels")
-    return run_ngspice(tmp_path, timeout=120)
+    return run_ngspice(tmp_path)
 
 
 def vce(node, value):

@@ -17,9 +17,9 @@ OFFSET = 0.060           # V, Y over Y_N at tt, the design's 60 ohm at 1 mA
 # Y and Y_N of the hand calculation agree with ngspice within 5 mV. They
 # differ by the follower current, which the bias cell and the sinks' base
 # currents set near the hand's; at tt they came out within 3.5 mV (Y_N high
-# and low). 5 mV is under a tenth of the offset, so an
-# offset of half or twice its size, or a VBE at half or twice the current
-# (18 mV), fails, and a missing VBE (0.88 V) fails by far.
+# and low). 5 mV is under a tenth of the offset, so an offset of half or
+# twice its size, or a VBE at half or twice the current (18 mV), fails, and a
+# missing VBE (0.88 V) fails by far.
 TOLERANCE = 0.005
 VT = 0.02585             # V, kT/q at 27 C
 VBE_GUESS = 0.88         # V, a follower near one unit at tt, only to place the bleed's node

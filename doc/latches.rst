@@ -154,9 +154,9 @@ Nx 1 emitter follower, which an npn13G2 sink on VREF and a bleed resistor to VEE
 of current, 1 mA (section Sink headroom). Y follows A and Y_N follows A_N, one VBE under. Both paths have the same
 followers at the same current density. The only difference is the rppd ``XROFS`` (w 5.5 um, l 1 um, 60 ohm at tt)
 between the emitter of the A_N follower and Y_N, which puts Y_N a further 60 mV under Y. Y_N drives the latches'
-CLK_N, the holding side, so the lower CLK_N shortens the hold phase and lengthens the reading phase. This is the level shift block of the
-110 GHz static divider in SiGe bipolar technology, which gives the DC offset by a resistor in the first follower of
-the Clk_n path.
+CLK_N, the holding side, so the lower CLK_N shortens the hold phase and lengthens the reading phase. This is the
+level shift block of the 110 GHz static divider in SiGe bipolar technology, which gives the DC offset by a resistor
+in the first follower of the Clk_n path.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -245,9 +245,9 @@ not move, so the drop over the level-shift resistor, and with it the sink's VCE,
 for its 0.43 mA at most, under the template's 1.2 mA per um of rppd halved by its derating (trimmed down, hbt bcs,
 res bcs, 150 C, 3.15 V, on the schematic, ``tests/test_lshift.py::test_bleed_current_stays_within_its_width``). Its
 upper rppd has the level-shift resistor's size, because the generator sizes every resistor on a sink's collector for
-the sink's whole unit. The bleed's share rises with the supply, the temperature and the output level, so the level shift's supply
-current spreads wider than a tail's, over 0.962 to 1.066 of the current that 0.28 V drives through a load (rows
-``tail_follow_low`` and ``tail_follow_high`` over the sweep).
+the sink's whole unit. The bleed's share rises with the supply, the temperature and the output level, so the level
+shift's supply current spreads wider than a tail's, over 0.962 to 1.066 of the current that 0.28 V drives through a
+load (rows ``tail_follow_low`` and ``tail_follow_high`` over the sweep).
 
 .. list-table:: VCE, V, from ``tests/test_lshift.py::test_headroom_and_offset_over_the_sweep`` (schematic, biased
    by ``clatch_vref_1`` untrimmed, each HBT with A high and with A low)

@@ -165,7 +165,8 @@ bench ``roles`` of the sweep, biased by ``clatch_vref_1``. These prototypes fixe
 level shift and the output buffer use. The reference mirror prototype takes its reference current from an ideal
 mirror and stays as the study that chose the collector diode of the beta helper; the bias cell itself departs from
 it (doc/bias.rst). The level shift departs from the follower prototype by a bleed resistor on each sink's collector,
-which keeps its sinks under the limit when the bias is trimmed down (doc/latches.rst, section Sink headroom). The cells themselves are judged on their extracted netlists by ``benches/headroom.sp``.
+which keeps its sinks under the limit when the bias is trimmed down (doc/latches.rst, section Sink headroom). The
+cells themselves are judged on their extracted netlists by ``benches/headroom.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -259,13 +260,13 @@ routed DEF of a block and checks every stack's cuts against the current of its o
 and the rail's drop, and the run from each rail end to the nearest stack.
 
 VREF runs along a row from the bias cell at one end and feeds the tails' bases. The sweep's largest base current is
-5.23 uA per mA of tail (row ``vref_base``, limit 6.0), so a row of 0.05 mA/um draws at most 0.3 uA/um. On the 1.0 um Metal3
-rail (0.103 ohm per square) a 400 um row drops j r L^2 / 2 = 2.47 mV at its far end, under the 2.8 mV limit. A
-degenerated tail moves by the drop over the degeneration voltage plus VT, so the far tails run 0.81% low. A second
+5.23 uA per mA of tail (row ``vref_base``, limit 6.0), so a row of 0.05 mA/um draws at most 0.3 uA/um. On the 1.0 um
+Metal3 rail (0.103 ohm per square) a 400 um row drops j r L^2 / 2 = 2.47 mV at its far end, under the 2.8 mV limit.
+A degenerated tail moves by the drop over the degeneration voltage plus VT, so the far tails run 0.81% low. A second
 simulation of ``clatch_buf_1`` with its VREF lowered by that drop gives 0.73% (``tests/test_budget.py``). A longer
-row needs the bias cell in its middle or a second bias cell. VREF takes no capacitor beyond the cells' bases and its own
-rail, because the bias cell's loop has no compensation for one: 2 pF on VREF oscillates at hbt bcs, res wcs, -40 C
-and 3.15 V (doc/bias.rst, section Circuit).
+row needs the bias cell in its middle or a second bias cell. VREF takes no capacitor beyond the cells' bases and its
+own rail, because the bias cell's loop has no compensation for one: 2 pF on VREF oscillates at hbt bcs, res wcs,
+-40 C and 3.15 V (doc/bias.rst, section Circuit).
 
 ``clatchgen budget`` checks these numbers on every build, and checks that no library cell draws more than 0.05 mA per
 um of its width.

@@ -167,12 +167,17 @@ HBTS = {"XQF1": ("vcc", "y_{x}"), "XQF2": ("vcc", "{x}.ofs"), "XQS1": ("{x}.c1",
         "XQS2": ("{x}.c2", "{x}.e2")}
 
 
+def deck_head(title, hbt, res):
+    """Title, corner, cells, supply and the low input level of a sweep deck."""
+    return [f"* {title} at hbt {hbt}, res {res}", f".lib cornerHBT.lib hbt_{hbt}", f".lib cornerRES.lib res_{res}",
+            f".include {CELL}", f".include {BIAS}", "VCC VCC 0 3.0", f"VDROP VCC LOW {SWING}", ".option rshunt=1e12"]
+
+
 def sweep_deck(hbt, res):
-    lines = [f"* level shift at hbt {hbt}, res {res}", f".lib cornerHBT.lib hbt_{hbt}", f".lib cornerRES.lib res_{res}",
-             f".include {CELL}", f".include {BIAS}", "VCC VCC 0 3.0",
-             f"VDROP VCC LOW {SWING}", "XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1", ".option rshunt=1e12",
-             "XH VCC LOW Y_XH Y_N_XH VREF VCC 0 clatch_lshift_1", "XL LOW VCC Y_XL Y_N_XL VREF VCC 0 clatch_lshift_1",
-             ".control"]
+    lines = deck_head("level shift", hbt, res)
+    lines += ["XBIAS VREF_ADJ VREF VCC 0 clatch_vref_1",
+              "XH VCC LOW Y_XH Y_N_XH VREF VCC 0 clatch_lshift_1", "XL LOW VCC Y_XL Y_N_XL VREF VCC 0 clatch_lshift_1",
+              ".control"]
     for index, (temp, vdd) in enumerate(POINTS):
         lines += [f"option temp={temp}", f"alter VCC dc={vdd}", "op"]
         for x in ("xh", "xl"):
@@ -223,9 +228,7 @@ BLEED_POINTS = [(-40, 3.15), (150, 3.15)]
 
 
 def bleed_deck(hbt, res):
-    lines = [f"* level shift's bleed at hbt {hbt}, res {res}", f".lib cornerHBT.lib hbt_{hbt}",
-             f".lib cornerRES.lib res_{res}", f".include {CELL}", f".include {BIAS}", "VCC VCC 0 3.0",
-             f"VDROP VCC LOW {SWING}", ".option rshunt=1e12"]
+    lines = deck_head("level shift's bleed", hbt, res)
     for trim, adjust in (("open", None), ("up", 0.0), ("down", 1.7)):
         if adjust is not None:
             lines.append(f"VADJ_{trim} ADJ_{trim} 0 {adjust}")

@@ -1,6 +1,7 @@
 * Headroom, swing and tail current of every cell
 * Each buffer and level shift is placed in its two input states, and each
-* latch in four: transparent with D high and low, and holding a 1 and a 0.
+* latch in six: transparent with D high and low, holding a 1 and a 0, and
+* holding a 1 and a 0 against the opposite D with its clock from a level shift.
 * One operating point then shows every HBT both on and off. One bias cell
 * feeds VREF to all of them, as it feeds a block.
 
@@ -16,9 +17,10 @@
 * With eight latches and their self-heating, ngspice's operating point search
 * failed at scattered points of the sweep, even with gmin and source stepping.
 * Every source of the bench rises from zero over 5 ns, so the search at time
-* zero has only the bias cell to solve. The run lasts 45 ns, seven thermal
+* zero has only the bias cell to solve. The run lasts 45 ns, six thermal
 * time constants of an npn13G2 (rth times cth, about 5 ns at any Nx) past the
-* last change, so the end is the DC point of every HBT that carries current.
+* last change at 14 ns, so the end is the DC point of every HBT that carries
+* current.
 * The emitter of an idle pair, which only leakage charges, can still lag by
 * about a millivolt (0.7 mV in the latch prototype's idle VCE at hbt bcs, res
 * wcs, 150 C, 3.15 V, against the operating point). Gear integration and the slow rise
@@ -85,6 +87,38 @@ X4A HIGH LOW CLKHIGH CLKLOW Q4A Q4A_N VREF VCC4A 0 clatch_latch_asym_1
 X4B LOW HIGH CLKHIGH CLKLOW Q4B Q4B_N VREF VCC4B 0 clatch_latch_asym_1
 X4C HIGH LOW WRITE CLKHIGH Q4C Q4C_N VREF VCC4C 0 clatch_latch_asym_1
 X4D LOW HIGH WRITE CLKHIGH Q4D Q4D_N VREF VCC4D 0 clatch_latch_asym_1
+
+* latches holding against the opposite D, clocked through the level shift
+* In a divider the master holds while its D stands at the opposite value, and
+* its clock comes from clatch_lshift_1, whose Y_N sits an offset under Y, so
+* the holding clock pair is driven by the swing less the offset. Each level
+* shift's A stands high until 8 ns, so that its latches take D, and falls by
+* 10 ns; each D keeps the bit that it wrote until 12 ns and turns over by
+* 14 ns. Each output drives one clatch_buf_1 input, as in div4_top.
+VWCLK WCLK 0 pwl(0 0 5n {vdd} 8n {vdd} 10n {vdd - 0.28})
+VWCLKN WCLKN 0 pwl(0 0 5n {vdd - 0.28} 8n {vdd - 0.28} 10n {vdd})
+VTURNH TURNH 0 pwl(0 0 5n {vdd} 12n {vdd} 14n {vdd - 0.28})
+VTURNL TURNL 0 pwl(0 0 5n {vdd - 0.28} 12n {vdd - 0.28} 14n {vdd})
+VM6A VCC VCC6A 0
+VM6B VCC VCC6B 0
+VM7A VCC VCC7A 0
+VM7B VCC VCC7B 0
+VM8S VCC VCC8S 0
+VM8A VCC VCC8A 0
+X8S WCLK WCLKN CLK8S CLK8S_N VREF VCC8S 0 clatch_lshift_1
+X8A WCLK WCLKN CLK8A CLK8A_N VREF VCC8A 0 clatch_lshift_1
+X6A TURNH TURNL CLK8S CLK8S_N Q6A Q6A_N VREF VCC6A 0 clatch_latch_sym_1
+X6B TURNL TURNH CLK8S CLK8S_N Q6B Q6B_N VREF VCC6B 0 clatch_latch_sym_1
+X7A TURNH TURNL CLK8A CLK8A_N Q7A Q7A_N VREF VCC7A 0 clatch_latch_asym_1
+X7B TURNL TURNH CLK8A CLK8A_N Q7B Q7B_N VREF VCC7B 0 clatch_latch_asym_1
+VM9A VCC VCC9A 0
+VM9B VCC VCC9B 0
+VM9C VCC VCC9C 0
+VM9D VCC VCC9D 0
+X9A Q6A Q6A_N Y9A Y9A_N VREF VCC9A 0 clatch_buf_1
+X9B Q6B Q6B_N Y9B Y9B_N VREF VCC9B 0 clatch_buf_1
+X9C Q7A Q7A_N Y9C Y9C_N VREF VCC9C 0 clatch_buf_1
+X9D Q7B Q7B_N Y9D Y9D_N VREF VCC9D 0 clatch_buf_1
 
 * a lone load-size rppd at the nominal swing, for the current it should carry
 VPROBE PROBE 0 0.28
@@ -177,6 +211,58 @@ let vce_x5b_xqf1 = v(vcc5b) - v(y5b)
 let vce_x5b_xqf2 = v(vcc5b) - v(x5b.ofs)
 let vce_x5b_xqs1 = v(x5b.c1) - v(x5b.e1)
 let vce_x5b_xqs2 = v(x5b.c2) - v(x5b.e2)
+let vce_x6a_xqd1 = v(q6a_n) - v(x6a.data)
+let vce_x6a_xqd2 = v(q6a) - v(x6a.data)
+let vce_x6a_xqh1 = v(q6a_n) - v(x6a.hold)
+let vce_x6a_xqh2 = v(q6a) - v(x6a.hold)
+let vce_x6a_xqc1 = v(x6a.data) - v(x6a.t)
+let vce_x6a_xqc2 = v(x6a.hold) - v(x6a.t)
+let vce_x6a_xqt = v(x6a.t) - v(x6a.s)
+let vce_x6b_xqd1 = v(q6b_n) - v(x6b.data)
+let vce_x6b_xqd2 = v(q6b) - v(x6b.data)
+let vce_x6b_xqh1 = v(q6b_n) - v(x6b.hold)
+let vce_x6b_xqh2 = v(q6b) - v(x6b.hold)
+let vce_x6b_xqc1 = v(x6b.data) - v(x6b.t)
+let vce_x6b_xqc2 = v(x6b.hold) - v(x6b.t)
+let vce_x6b_xqt = v(x6b.t) - v(x6b.s)
+let vce_x7a_xqd1 = v(q7a_n) - v(x7a.data)
+let vce_x7a_xqd2 = v(q7a) - v(x7a.data)
+let vce_x7a_xqh1 = v(q7a_n) - v(x7a.hold)
+let vce_x7a_xqh2 = v(q7a) - v(x7a.hold)
+let vce_x7a_xqc1 = v(x7a.data) - v(x7a.t)
+let vce_x7a_xqc2 = v(x7a.hold) - v(x7a.t)
+let vce_x7a_xqt = v(x7a.t) - v(x7a.s)
+let vce_x7b_xqd1 = v(q7b_n) - v(x7b.data)
+let vce_x7b_xqd2 = v(q7b) - v(x7b.data)
+let vce_x7b_xqh1 = v(q7b_n) - v(x7b.hold)
+let vce_x7b_xqh2 = v(q7b) - v(x7b.hold)
+let vce_x7b_xqc1 = v(x7b.data) - v(x7b.t)
+let vce_x7b_xqc2 = v(x7b.hold) - v(x7b.t)
+let vce_x7b_xqt = v(x7b.t) - v(x7b.s)
+let vce_x8s_xqf1 = v(vcc8s) - v(clk8s)
+let vce_x8s_xqf2 = v(vcc8s) - v(x8s.ofs)
+let vce_x8s_xqs1 = v(x8s.c1) - v(x8s.e1)
+let vce_x8s_xqs2 = v(x8s.c2) - v(x8s.e2)
+let vce_x8a_xqf1 = v(vcc8a) - v(clk8a)
+let vce_x8a_xqf2 = v(vcc8a) - v(x8a.ofs)
+let vce_x8a_xqs1 = v(x8a.c1) - v(x8a.e1)
+let vce_x8a_xqs2 = v(x8a.c2) - v(x8a.e2)
+let vce_x9a_xq1 = v(y9a_n) - v(x9a.e)
+let vce_x9a_xq2 = v(y9a) - v(x9a.e)
+let vce_x9a_xqd = v(x9a.e) - v(x9a.t)
+let vce_x9a_xqt = v(x9a.t) - v(x9a.s)
+let vce_x9b_xq1 = v(y9b_n) - v(x9b.e)
+let vce_x9b_xq2 = v(y9b) - v(x9b.e)
+let vce_x9b_xqd = v(x9b.e) - v(x9b.t)
+let vce_x9b_xqt = v(x9b.t) - v(x9b.s)
+let vce_x9c_xq1 = v(y9c_n) - v(x9c.e)
+let vce_x9c_xq2 = v(y9c) - v(x9c.e)
+let vce_x9c_xqd = v(x9c.e) - v(x9c.t)
+let vce_x9c_xqt = v(x9c.t) - v(x9c.s)
+let vce_x9d_xq1 = v(y9d_n) - v(x9d.e)
+let vce_x9d_xq2 = v(y9d) - v(x9d.e)
+let vce_x9d_xqd = v(x9d.e) - v(x9d.t)
+let vce_x9d_xqt = v(x9d.t) - v(x9d.s)
 let vce_xbias_xq1 = v(xbias.b)
 let vce_xbias_xq2 = v(xbias.c2) - v(xbias.e2)
 let vce_xbias_xq3 = v(xbias.c3)
@@ -200,6 +286,16 @@ set hbts = ( $hbts x4c xqd1 x4c xqd2 x4c xqh1 x4c xqh2 x4c xqc1 x4c xqc2 x4c xqt
 set hbts = ( $hbts x4d xqd1 x4d xqd2 x4d xqh1 x4d xqh2 x4d xqc1 x4d xqc2 x4d xqt )
 set hbts = ( $hbts x5a xqf1 x5a xqf2 x5a xqs1 x5a xqs2 )
 set hbts = ( $hbts x5b xqf1 x5b xqf2 x5b xqs1 x5b xqs2 )
+set hbts = ( $hbts x6a xqd1 x6a xqd2 x6a xqh1 x6a xqh2 x6a xqc1 x6a xqc2 x6a xqt )
+set hbts = ( $hbts x6b xqd1 x6b xqd2 x6b xqh1 x6b xqh2 x6b xqc1 x6b xqc2 x6b xqt )
+set hbts = ( $hbts x7a xqd1 x7a xqd2 x7a xqh1 x7a xqh2 x7a xqc1 x7a xqc2 x7a xqt )
+set hbts = ( $hbts x7b xqd1 x7b xqd2 x7b xqh1 x7b xqh2 x7b xqc1 x7b xqc2 x7b xqt )
+set hbts = ( $hbts x8s xqf1 x8s xqf2 x8s xqs1 x8s xqs2 )
+set hbts = ( $hbts x8a xqf1 x8a xqf2 x8a xqs1 x8a xqs2 )
+set hbts = ( $hbts x9a xq1 x9a xq2 x9a xqd x9a xqt )
+set hbts = ( $hbts x9b xq1 x9b xq2 x9b xqd x9b xqt )
+set hbts = ( $hbts x9c xq1 x9c xq2 x9c xqd x9c xqt )
+set hbts = ( $hbts x9d xq1 x9d xq2 x9d xqd x9d xqt )
 set hbts = ( $hbts xbias xq1 xbias xq2 xbias xq3 xbias xqd3 xbias xqh xbias xqhd )
 
 * sort every HBT by its collector current
@@ -244,9 +340,9 @@ foreach item $hbts
 end
 
 * single-ended swing of every output
-* A latch output's high level is taken from both states that drive it high
-* and its low level from both that drive it low.
-let swing = vector(20) + 1e30
+* A latch output's high level is taken from each state that drives it high
+* and its low level from each that drives it low.
+let swing = vector(44) + 1e30
 let swing[0] = v(y1a)[last] - v(y1b)[last]
 let swing[1] = v(y1b_n)[last] - v(y1a_n)[last]
 let swing[2] = v(y2a)[last] - v(y2b)[last]
@@ -267,21 +363,50 @@ let swing[16] = v(q4b_n)[last] - v(q4a_n)[last]
 let swing[17] = v(q4b_n)[last] - v(q4c_n)[last]
 let swing[18] = v(q4d_n)[last] - v(q4a_n)[last]
 let swing[19] = v(q4d_n)[last] - v(q4c_n)[last]
+let swing[20] = v(q6a)[last] - v(q3b)[last]
+let swing[21] = v(q6a)[last] - v(q3d)[last]
+let swing[22] = v(q6a)[last] - v(q6b)[last]
+let swing[23] = v(q3a)[last] - v(q6b)[last]
+let swing[24] = v(q3c)[last] - v(q6b)[last]
+let swing[25] = v(q3b_n)[last] - v(q6a_n)[last]
+let swing[26] = v(q3d_n)[last] - v(q6a_n)[last]
+let swing[27] = v(q6b_n)[last] - v(q6a_n)[last]
+let swing[28] = v(q6b_n)[last] - v(q3a_n)[last]
+let swing[29] = v(q6b_n)[last] - v(q3c_n)[last]
+let swing[30] = v(q7a)[last] - v(q4b)[last]
+let swing[31] = v(q7a)[last] - v(q4d)[last]
+let swing[32] = v(q7a)[last] - v(q7b)[last]
+let swing[33] = v(q4a)[last] - v(q7b)[last]
+let swing[34] = v(q4c)[last] - v(q7b)[last]
+let swing[35] = v(q4b_n)[last] - v(q7a_n)[last]
+let swing[36] = v(q4d_n)[last] - v(q7a_n)[last]
+let swing[37] = v(q7b_n)[last] - v(q7a_n)[last]
+let swing[38] = v(q7b_n)[last] - v(q4a_n)[last]
+let swing[39] = v(q7b_n)[last] - v(q4c_n)[last]
+let swing[40] = v(y9a)[last] - v(y9b)[last]
+let swing[41] = v(y9b_n)[last] - v(y9a_n)[last]
+let swing[42] = v(y9c)[last] - v(y9d)[last]
+let swing[43] = v(y9d_n)[last] - v(y9c_n)[last]
 let swing_min = vecmin(swing)
 let swing_max = vecmax(swing)
 if swing_max = 1e30
   let unread = unread + 1
 end
 
-* refuse a run that stopped before the write was released
+* refuse a run that stopped before the writes were released and D turned
 let released = 1
 let released = v(write)[last] - v(clklow)[last]
 if abs(released) > 1e-6
   let unread = unread + 1
 end
+let turned = 1
+let turned = abs(v(wclk)[last] - v(low)[last]) + abs(v(turnh)[last] - v(low)[last])
+if turned > 1e-6
+  let unread = unread + 1
+end
 
 * supply current of each cell, per unit of tail
-let tail = vector(14) + 1e30
+let tail = vector(24) + 1e30
 let tail[0] = i(vm1a)[last] * 1000
 let tail[1] = i(vm1b)[last] * 1000
 let tail[2] = i(vm2a)[last] * 500
@@ -296,6 +421,16 @@ let tail[10] = i(vm4c)[last] * 500
 let tail[11] = i(vm4d)[last] * 500
 let tail[12] = i(vm5a)[last] * 500
 let tail[13] = i(vm5b)[last] * 500
+let tail[14] = i(vm6a)[last] * 1000
+let tail[15] = i(vm6b)[last] * 1000
+let tail[16] = i(vm7a)[last] * 500
+let tail[17] = i(vm7b)[last] * 500
+let tail[18] = i(vm8s)[last] * 500
+let tail[19] = i(vm8a)[last] * 500
+let tail[20] = i(vm9a)[last] * 1000
+let tail[21] = i(vm9b)[last] * 1000
+let tail[22] = i(vm9c)[last] * 1000
+let tail[23] = i(vm9d)[last] * 1000
 let tail_min_ma = vecmin(tail)
 let tail_max_ma = vecmax(tail)
 if tail_max_ma = 1e30
@@ -309,9 +444,9 @@ let tail_follow_min = vecmin(follow)
 let tail_follow_max = vecmax(follow)
 
 * base current that VREF feeds, per mA of tail
-* The bench holds 22 units: 6 in the buffers, 4 in the symmetric latches, 8
-* in the asymmetric ones and 4 in the level shifts.
-let vref_ua_per_ma = i(vmref)[last] * 1e6 / (22 * tail_max_ma)
+* The bench holds 36 units: 10 in the buffers, 6 in the symmetric latches, 12
+* in the asymmetric ones and 8 in the level shifts.
+let vref_ua_per_ma = i(vmref)[last] * 1e6 / (36 * tail_max_ma)
 
 * DC offset of the level shift: Y_N under Y, high and low
 let offset = vector(2) + 1e30

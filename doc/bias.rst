@@ -69,7 +69,7 @@ Figures
 
 The figures below come from ``make sweep`` (``signoff run signoff/sweep.toml --only spec`` on the extracted cells,
 88 points: tt, slow and the nine crossings of cornerHBT and cornerRES, each at -40, 27, 125 and 150 C and at 2.85 V
-and 3.15 V). In the headroom bench one bias cell feeds every other cell of the library, 22 units of tail in all.
+and 3.15 V). In the headroom bench one bias cell feeds every other cell of the library, 36 units of tail in all.
 ``doc/studies/sweep.rst`` gives every point.
 
 .. list-table:: Bias rows over the sweep
@@ -80,13 +80,13 @@ and 3.15 V). In the headroom bench one bias cell feeds every other cell of the l
      - worst over the sweep
    * - ``swing_low``, ``swing_high``
      - 0.266 V to 0.294 V (0.28 V, plus or minus 5%)
-     - 0.2684 V (hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
+     - 0.2611 V (hbt wcs, res bcs, 150 C, 2.85 V), missed, to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
    * - ``tail_follow_low``, ``tail_follow_high``
      - 0.9 to 1.1 of the current that 0.28 V drives through a lone load
-     - 0.9621 (slow, -40 C, 2.85 V) to 1.0656 (hbt bcs, res bcs, 150 C, 3.15 V), both on the level shift
+     - 0.9620 (slow, -40 C, 2.85 V) to 1.0692 (hbt typ, res bcs, 150 C, 3.15 V), both on the level shift
    * - ``vref_base``
      - at most 6.0 uA of VREF current per mA of tail
-     - 5.228 uA (hbt wcs, res bcs, 150 C, 2.85 V)
+     - 5.133 uA (hbt wcs, res bcs, 150 C, 2.85 V)
    * - ``bias_trim_up``
      - tail with VREF_ADJ at VEE at least 1.2 times the untrimmed tail
      - 1.2349 (hbt wcs, res bcs, 150 C, 2.85 V)
@@ -102,8 +102,11 @@ and 3.15 V). In the headroom bench one bias cell feeds every other cell of the l
 
 The tail current itself follows the loads' sheet resistance: the tail_follow figures divide it by the current that
 0.28 V drives through a lone load at the same corner. The level shift spreads widest, because its followers carry a
-bleed as well as a tail (doc/latches.rst, section Sink headroom). The swing stays within 4.2% of 0.28 V at every
-point.
+bleed as well as a tail (doc/latches.rst, section Sink headroom). In every state of the headroom bench but one the
+swing stays within 4.3% of 0.28 V at every point, from 0.2680 V (the asymmetric latch holding with D at the held bit,
+hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V. In the remaining state, a latch holding against the opposite D with
+its clock from ``clatch_lshift_1``, the swing falls to 0.2611 V, 6.8% under, at hbt wcs from 125 C and 2.85 V
+(doc/latches.rst, section Headroom and swing).
 
 Trimmed, the tails move by at least 23.5% up and 27.8% down. The trim ends lie outside the template's swing window:
 at VEE the swing reaches about 0.35 V, and with the template's lowest VBE of a conducting pair (0.7575 V) that
@@ -127,24 +130,24 @@ latches are not in that bench.
      - highest
    * - XQ1
      - 0.6946 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 0.8941 (hbt wcs, res bcs, -40 C, 3.15 V)
+     - 0.8940 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - XQ2
      - 0.6001 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 0.8216 (hbt wcs, res bcs, -40 C, 3.15 V)
+     - 0.8215 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - XQ3
-     - 1.1032 (hbt bcs, res wcs, 150 C, 3.15 V)
-     - 1.3113 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.1043 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 1.3125 (hbt wcs, res bcs, -40 C, 2.85 V)
    * - XQD3
      - 0.6773 (hbt bcs, res wcs, 150 C, 2.85 V)
      - 0.8789 (hbt wcs, res bcs, -40 C, 3.15 V)
    * - XQH
-     - 0.6725 (hbt wcs, res bcs, -40 C, 2.85 V)
-     - 1.3540 (hbt bcs, res wcs, 150 C, 3.15 V)
+     - 0.6714 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 1.3529 (hbt bcs, res wcs, 150 C, 3.15 V)
    * - XQHD
-     - 0.7527 (hbt bcs, res wcs, 150 C, 2.85 V)
-     - 0.9459 (hbt wcs, res bcs, -40 C, 2.85 V)
+     - 0.7539 (hbt bcs, res wcs, 150 C, 2.85 V)
+     - 0.9471 (hbt wcs, res bcs, -40 C, 3.15 V)
 
-Untrimmed, the beta helper carries the library's highest VCE, 1.3540 V, 46 mV under the 1.4 V stretch limit.
+Untrimmed, the beta helper carries the library's highest VCE, 1.3529 V, 47 mV under the 1.4 V stretch limit.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~

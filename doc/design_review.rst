@@ -43,7 +43,7 @@ specification's 1.6 V.
        current.
      - ``clatch_vref_1`` puts the diode-connected npn13G2 XQHD in its helper's collector, and the helper feeds about
        0.9 mA into the reference branches beside the block's base current. ``benches/headroom.sp`` takes every HBT of
-       the bias cell into ``vce_max`` and ``vce_min``: over the sweep the helper reaches 1.3540 V (hbt bcs, res wcs,
+       the bias cell into ``vce_max`` and ``vce_min``: over the sweep the helper reaches 1.3529 V (hbt bcs, res wcs,
        150 C, 3.15 V), the highest VCE of the library (doc/bias.rst).
    * - R3 A pair driven from followers exceeds the VCE limit
      - The off side of the output buffer's pair sees two VBE, 1.79 V at tt and 1.92 V at -40 C, wcs.
@@ -173,7 +173,7 @@ specification's 1.6 V.
        as the goal.
      - ``clatch_vref_1`` takes its reference from a delta-VBE cell and XQ3's VBE, with a supply-cancelling resistor
        from VCC, so no reference current follows the supply. The supply current per unit of tail over the current
-       that 0.28 V drives through a lone load stays within 0.9621 and 1.0656 over the sweep, the level shift's bleed
+       that 0.28 V drives through a lone load stays within 0.9620 and 1.0692 over the sweep, the level shift's bleed
        included (rows ``tail_follow_low`` and ``tail_follow_high``), which meets the 10% goal.
    * - C1 The block's level-shift rule shifts the dividers' clocks twice
      - Input buffer, ``clatch_lshift_1`` and the followers of ``clatch_div2_1`` put the clock pair's emitters at
@@ -234,9 +234,9 @@ specification's 1.6 V.
      - high
      - The template states the swing window (0.25 V to 0.3075 V) and a nominal swing of 0.28 V. The bias holds the
        swing: a set voltage across an rppd of the loads' size sets the tail current.
-     - ``clatch_vref_1`` biases every bench and the fixture of the logic checks. The rows ``vce_min``, ``swing``,
-       ``swing_low`` and ``swing_high`` hold over the sweep (``doc/studies/sweep.rst``): ``vce_min`` 0.4697 V and a
-       swing of 0.2684 V to 0.2916 V.
+     - ``clatch_vref_1`` biases every bench and the fixture of the logic checks. The rows ``vce_min``, ``swing`` and
+       ``swing_high`` hold over the sweep (``doc/studies/sweep.rst``), and ``swing_low`` in every state but that of
+       row F2: ``vce_min`` 0.4697 V and a swing of 0.2611 V to 0.2916 V.
    * - T2 A low-density reading pair fails the floor
      - An Nx 2 reading pair on a 1 mA tail lowers its VBE by 41 mV, and its VCE falls to 0.435 V at tt, 150 C and
        3.15 V.
@@ -275,10 +275,15 @@ specification's 1.6 V.
        rows.
      - The rows ``swing_low``, ``swing_high``, ``tail_follow_low`` and ``tail_follow_high`` of
        ``signoff/headroom.toml`` at both CI corners and over the sweep, with ``clatch_vref_1`` as the bias: the swing
-       stays within 4.2% of 0.28 V. The trim rows ``bias_trim_up``, ``bias_trim_down`` and ``bias_trim_current`` of
-       ``benches/bias.sp`` judge the trim at the same points.
+       stays within 4.3% of 0.28 V in every state but that of row F2. The trim rows ``bias_trim_up``,
+       ``bias_trim_down`` and ``bias_trim_current`` of ``benches/bias.sp`` judge the trim at the same points.
    * - F1 Trimmed down, the level shift's sinks pass 1.6 V
      - VREF_ADJ at VEE + 1.7 V: XQS1 at 1.716 V (hbt bcs, res wcs, 150 C, 3.15 V).
      - medium
      - A bleed rppd from each sink's collector.
      - The row ``trim_vce_max`` of ``benches/trim.sp``.
+   * - F2 A latch holding against the opposite D loses swing
+     - Clocked through ``clatch_lshift_1``: 0.2611 V, hbt wcs, res bcs, 150 C, 2.85 V.
+     - low
+     - None kept; three attempts left out.
+     - ``benches/headroom.sp``; unmet, listed in ``signoff/pending``.

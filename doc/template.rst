@@ -134,7 +134,7 @@ The bias holds the swing rather than the current. The bias cell ``clatch_vref_1`
 tail's VBE above about 0.28 V, so every unit tail drops 0.28 V across its degeneration and carries 0.28 V over a load.
 The tail then follows the loads' sheet resistance and temperature, and the swing stays near 0.28 V. The bias cell
 feeds every bench and the fixture of the logic checks, and the bias rows of ``signoff/headroom.toml`` hold the result
-at both CI corners and over the sweep.
+at both CI corners and over the sweep, but for ``swing_low`` in the one state named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -144,13 +144,14 @@ at both CI corners and over the sweep.
      - worst over the sweep
    * - ``swing_low``, ``swing_high``
      - 0.266 V to 0.294 V (nominal 0.28 V, plus or minus 5%)
-     - 0.2684 V (hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
+     - 0.2611 V (hbt wcs, res bcs, 150 C, 2.85 V), missed by a latch holding against the opposite D (doc/latches.rst,
+       section Headroom and swing), to 0.2916 V (hbt bcs, res wcs, 27 C, 3.15 V)
    * - ``tail_follow_low``, ``tail_follow_high``
      - 0.9 to 1.1 of the current that 0.28 V drives through a lone load at the same corner
-     - 0.9621 to 1.0656
+     - 0.9620 to 1.0692
    * - ``vref_base``
      - at most 6.0 uA of VREF current per mA of tail
-     - 5.228 uA (hbt wcs, res bcs, 150 C, 2.85 V)
+     - 5.133 uA (hbt wcs, res bcs, 150 C, 2.85 V)
 
 Headroom
 --------

@@ -17,13 +17,15 @@ COVERED = tuple(library.CELLS) + tuple(name for name in LATCHES if name not in l
 WRITE = "VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0)"
 
 
-def run(tmp_path, nodes, cells=STUBS, write=WRITE):
+def run(tmp_path, nodes, cells=STUBS, write=WRITE, changes=()):
     # the stand-ins, the bias cell among them, hold every node with ideal sources
     headroom_deck(tmp_path, [cells], nodes)
     deck = tmp_path / "bench.sp"
     text = deck.read_text()
-    assert WRITE in text
-    deck.write_text(text.replace(WRITE, write))
+    for old, new in ((WRITE, write), *changes):
+        assert old in text
+        text = text.replace(old, new)
+    deck.write_text(text)
     print("running the headroom bench with", nodes, "and", write)
     return run_ngspice(tmp_path, timeout=120)
 
@@ -33,8 +35,8 @@ def run(tmp_path, nodes, cells=STUBS, write=WRITE):
 # emitter, the pairs' multiplier, supply current and holding levels. Every
 # HBT conducts but the off side of each pair and the clock pair's off side.
 LOW = {"e1": 2.1, "t1": 1.2, "s1": 0.3, "q1": 1, "e2": 2.1, "t2": 1.2, "s2": 0.3, "q2": 1,
-       "d3": 2.1, "h3": 2.1, "t3": 1.2, "s3": 0.3, "q3": 1, "i3": "1m", "o3": 0, "w3": 0.28,
-       "d4": 2.1, "h4": 2.1, "t4": 1.2, "s4": 0.3, "q4": 1, "i4": "2m", "o4": 0, "w4": 0.28,
+       "d3": 2.1, "h3": 2.1, "t3": 1.2, "s3": 0.3, "q3": 1, "i3": "1m", "o3": 0, "w3": 0.28, "u3": 0,
+       "d4": 2.1, "h4": 2.1, "t4": 1.2, "s4": 0.3, "q4": 1, "i4": "2m", "o4": 0, "w4": 0.28, "u4": 0,
        "oh5": 0.06, "ol5": 0.06, "vref_draw": 0}
 
 
@@ -49,13 +51,20 @@ def squeezed(worse, multiplier):
     return nodes
 
 
+def idle_floor(worse):
+    # A latch holding against the opposite D has a reading device whose base
+    # and collector are both low, 0.22 V of VBE and VCE once squeezed: idle.
+    # Every other off side keeps 0.5 V.
+    return 0.5 if worse in "12" else 0.22
+
+
 @pytest.mark.parametrize("worse", ["1", "2", "3", "4"])
 def test_highest_and_lowest_vce_in_any_cell(tmp_path, worse):
     result, figures = run(tmp_path, squeezed(worse, 1e7))
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["vce_max"] == pytest.approx(1.7, abs=1e-6)
     assert figures["vce_min"] == pytest.approx(0.22, abs=1e-6)
-    assert figures["idle_vce_min"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["idle_vce_min"] == pytest.approx(idle_floor(worse), abs=1e-6)
 
 
 @pytest.mark.parametrize("worse", ["1", "3"])
@@ -66,7 +75,7 @@ def test_floor_takes_only_hbts_past_5_percent_of_the_tail(tmp_path, worse, multi
     assert result.returncode == 0, result.stdout[-2000:]
     if conducting:
         assert figures["vce_min"] == pytest.approx(0.22, abs=1e-6)
-        assert figures["idle_vce_min"] == pytest.approx(0.5, abs=1e-6)
+        assert figures["idle_vce_min"] == pytest.approx(idle_floor(worse), abs=1e-6)
     else:
         assert figures["vce_min"] == pytest.approx(0.62, abs=1e-6)
         assert figures["idle_vce_min"] == pytest.approx(0.22, abs=1e-6)
@@ -91,6 +100,17 @@ def test_latch_swing_spans_the_states(tmp_path, latch, offset, width, least, mos
     assert figures["swing_max"] == pytest.approx(most, abs=1e-6)
 
 
+@pytest.mark.parametrize("latch", ["3", "4"])
+def test_latch_holding_against_the_opposite_d_is_judged(tmp_path, latch):
+    # Held against the opposite D, each level moves 10 mV in: 0.27 V against
+    # a level of the other states and 0.26 V between the two such states. No
+    # other state narrows, so only these states give the least swing.
+    result, figures = run(tmp_path, LOW | {f"u{latch}": 0.02})
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["swing_min"] == pytest.approx(0.26, abs=1e-6)
+    assert figures["swing_max"] == pytest.approx(0.28, abs=1e-6)
+
+
 def test_holding_latch_left_unwritten_shows_no_swing(tmp_path):
     # A write of 0.1 V never lifts CLK over CLK_N, so the holding
     # stand-ins start with equal outputs and stay on the metastable point.
@@ -101,6 +121,18 @@ def test_holding_latch_left_unwritten_shows_no_swing(tmp_path):
 
 def test_write_left_on_gives_no_figure(tmp_path):
     result, figures = run(tmp_path, LOW, write="VWRITE WRITE CLKLOW pwl(0 0 5n 0.6 8n 0.6 10n 0.3)")
+    assert "no figures" in result.stdout
+    assert "vce_max" not in figures and "swing_min" not in figures
+
+
+@pytest.mark.parametrize("change", [
+    ("VTURNH TURNH 0 pwl(0 0 5n {vdd} 12n {vdd} 14n {vdd - 0.28})", "VTURNH TURNH 0 pwl(0 0 5n {vdd})"),
+    ("VWCLK WCLK 0 pwl(0 0 5n {vdd} 8n {vdd} 10n {vdd - 0.28})", "VWCLK WCLK 0 pwl(0 0 5n {vdd})"),
+])
+def test_opposite_d_left_unturned_gives_no_figure(tmp_path, change):
+    # a D that never turns over, or a level shift that never stops writing,
+    # leaves the latches of the opposite-D states out of that state
+    result, figures = run(tmp_path, LOW, changes=[change])
     assert "no figures" in result.stdout
     assert "vce_max" not in figures and "swing_min" not in figures
 
@@ -207,7 +239,7 @@ def test_bench_covers_every_hbt_and_output():
     (lambda text: text.replace("v(q4c) - v(x4c.hold)", "v(x4c.hold) - v(q4c)"), "XQH2: no"),
     (lambda text: text.replace(" x4d xqt )", " )"), "x4d xqt is not in the hbts list"),
     (lambda text: re.sub(r"(?m)^let swing\[\d+\] = .*v\(q3d_n\).*\n", "", text), "Q_N: x3d has no swing line"),
-    (lambda text: re.sub(r"(?m)^X4\w .*\n", "", text), "clatch_latch_asym_1 is not placed"),
+    (lambda text: re.sub(r"(?m)^X\w+ .* clatch_latch_asym_1\n", "", text), "clatch_latch_asym_1 is not placed"),
 ])
 def test_coverage_finds_each_gap(change, gap):
     text = BENCH.read_text()

@@ -42,7 +42,8 @@ XQT t VREF s VEE stub_npn
 .ends clatch_buf_2
 
 * latches: the outputs follow D while CLK is over CLK_N
-* Holding, the outputs are bistable, with a swing of w under VCC less o.
+* Holding, the outputs are bistable, with a swing of w under VCC less o,
+* narrowed by u while D stands opposite the held bit.
 * They keep the state they start from, and from equal outputs they stay on
 * the metastable point, as a real latch can.
 .subckt clatch_latch_sym_1 D D_N CLK CLK_N Q Q_N VREF VCC VEE
@@ -52,8 +53,9 @@ VT t VEE {t3}
 VS s VEE {s3}
 ISUPPLY VCC VEE {i3}
 IREF VREF VEE {vref_draw}
-BQ Q VEE V = v(clk) > v(clk_n) ? v(d) : v(vcc) - {o3} - {w3} / 2 + {w3} / 2 * tanh(50 * (v(q) - v(q_n)))
-BQN Q_N VEE V = v(clk) > v(clk_n) ? v(d_n) : v(vcc) - {o3} - {w3} / 2 + {w3} / 2 * tanh(50 * (v(q_n) - v(q)))
+BQ Q VEE V = v(clk) > v(clk_n) ? v(d) : v(vcc) - {o3} - {w3} / 2 + ({w3} - v(loss)) / 2 * tanh(50 * (v(q) - v(q_n)))
+BQN Q_N VEE V = v(clk) > v(clk_n) ? v(d_n) : v(vcc) - {o3} - {w3} / 2 + ({w3} - v(loss)) / 2 * tanh(50 * (v(q_n) - v(q)))
+BLOSS loss VEE V = (v(d) - v(d_n)) * (v(q) - v(q_n)) < 0 ? {u3} : 0
 XQD1 Q_N D data VEE stub_npn scale={q3}
 XQD2 Q D_N data VEE stub_npn scale={q3}
 XQH1 Q_N Q hold VEE stub_npn scale={q3}
@@ -69,8 +71,9 @@ VT t VEE {t4}
 VS s VEE {s4}
 ISUPPLY VCC VEE {i4}
 IREF VREF VEE {2 * vref_draw}
-BQ Q VEE V = v(clk) > v(clk_n) ? v(d) : v(vcc) - {o4} - {w4} / 2 + {w4} / 2 * tanh(50 * (v(q) - v(q_n)))
-BQN Q_N VEE V = v(clk) > v(clk_n) ? v(d_n) : v(vcc) - {o4} - {w4} / 2 + {w4} / 2 * tanh(50 * (v(q_n) - v(q)))
+BQ Q VEE V = v(clk) > v(clk_n) ? v(d) : v(vcc) - {o4} - {w4} / 2 + ({w4} - v(loss)) / 2 * tanh(50 * (v(q) - v(q_n)))
+BQN Q_N VEE V = v(clk) > v(clk_n) ? v(d_n) : v(vcc) - {o4} - {w4} / 2 + ({w4} - v(loss)) / 2 * tanh(50 * (v(q_n) - v(q)))
+BLOSS loss VEE V = (v(d) - v(d_n)) * (v(q) - v(q_n)) < 0 ? {u4} : 0
 XQD1 Q_N D data VEE stub_npn scale={q4}
 XQD2 Q D_N data VEE stub_npn scale={q4}
 XQH1 Q_N Q hold VEE stub_npn scale={q4}

@@ -389,6 +389,9 @@ let swing[42] = v(y9c)[last] - v(y9d)[last]
 let swing[43] = v(y9d_n)[last] - v(y9c_n)[last]
 let swing_min = vecmin(swing)
 let swing_max = vecmax(swing)
+* the least swing of each latch held against the opposite D
+let swing_opposite_sym = vecmin(swing[20,29])
+let swing_opposite_asym = vecmin(swing[30,39])
 if swing_max = 1e30
   let unread = unread + 1
 end
@@ -471,6 +474,8 @@ if unread = 0
   echo "idle_vce_min = $&idle_vce_min"
   echo "swing_min = $&swing_min"
   echo "swing_max = $&swing_max"
+  echo "swing_opposite_sym = $&swing_opposite_sym"
+  echo "swing_opposite_asym = $&swing_opposite_asym"
   echo "tail_min_ma = $&tail_min_ma"
   echo "tail_max_ma = $&tail_max_ma"
   echo "tail_follow_min = $&tail_follow_min"

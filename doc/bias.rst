@@ -104,9 +104,8 @@ The tail current itself follows the loads' sheet resistance: the tail_follow fig
 0.28 V drives through a lone load at the same corner. The level shift spreads widest, because its followers carry a
 bleed as well as a tail (doc/latches.rst, section Sink headroom). In every state of the headroom bench but one the
 swing stays within 4.3% of 0.28 V at every point, from 0.2680 V (the asymmetric latch holding with D at the held bit,
-hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V. In the remaining state, a latch holding against the opposite D with
-its clock from ``clatch_lshift_1``, the swing falls to 0.2611 V, 6.8% under, at hbt wcs from 125 C and 2.85 V
-(doc/latches.rst, section Headroom and swing).
+hbt wcs, res bcs, 150 C, 2.85 V) to 0.2916 V. The remaining state, a latch holding against the opposite D with its
+clock from ``clatch_lshift_1``, falls under 0.266 V (doc/latches.rst, section Headroom and swing).
 
 Trimmed, the tails move by at least 23.5% up and 27.8% down. The trim ends lie outside the template's swing window:
 at VEE the swing reaches about 0.35 V, and with the template's lowest VBE of a conducting pair (0.7575 V) that

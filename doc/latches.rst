@@ -122,16 +122,14 @@ upper pair, which carries no current, is reported on its own.
 
 The single-ended swing of every output stays within 5% of the nominal 0.28 V (rows ``swing_low`` and ``swing_high``)
 over the whole corner sweep (``doc/studies/sweep.rst``) in every state but the last. A latch holding against the
-opposite D through ``clatch_lshift_1`` falls under 0.266 V at hbt wcs and 2.85 V from 125 C. In the ``make sweep``
-run of 2026-12-21 (extracted cells), whose decks were run again with every swing printed, the asymmetric latch gives
-0.2611 V at res bcs and 150 C, 0.2641 V at res typ and 150 C and 0.2653 V at res bcs and 125 C, and the symmetric
-latch 0.2637 V and 0.2659 V at 150 C with res bcs and res typ. The level shift leaves the holding clock pair its
-swing less its offset, and hot about 1% of the tail leaks through the clock pair into the reading pair, whose D
-stands opposite, so both output levels move in. At hbt wcs, res bcs, 150 C and 2.85 V a copy of the bench on the
-schematic that printed the clock pair's collector currents gave a holding drive of 0.2127 V and 11.1 uA of 1.07 mA
-through the off clock device of the symmetric latch, and 22.8 uA of 2.15 mA in the asymmetric one, whose Nx 1
-holding pair at 2 mA leaks a further 17.4 uA. The specification's 0.25 V (row ``swing``) holds. The miss is listed
-in ``signoff/pending``.
+opposite D through ``clatch_lshift_1`` falls under 0.266 V at hbt wcs and 2.85 V from 125 C. The bench prints the least
+swing of that state for each latch, ``swing_opposite_sym`` and ``swing_opposite_asym``. In the ``make sweep`` run of
+2026-12-21 (extracted cells, each point's log under ``build/signoff/sweep``) the asymmetric latch gives 0.2611 V at res
+bcs and 150 C, 0.2641 V at res typ and 150 C and 0.2653 V at res bcs and 125 C, and the symmetric latch 0.2637 V and
+0.2659 V at 150 C with res bcs and res typ. The level shift leaves the holding clock pair its swing less its offset, and
+hot a share of the tail leaks through the clock pair into the reading pair, whose D stands opposite, so both output
+levels move in; in the asymmetric latch the Nx 1 holding pair at 2 mA leaks as well. The specification's 0.25 V (row
+``swing``) holds. The miss is listed in ``signoff/pending``.
 
 The table gives the VCE of each device over the sixteen points of the locked rows (tt and slow, 2.85 V and 3.15 V, -40 C
 and 150 C) and the four states that the bench held then, on the extracted latches, as ``signoff run`` printed them at

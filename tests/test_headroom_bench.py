@@ -100,15 +100,19 @@ def test_latch_swing_spans_the_states(tmp_path, latch, offset, width, least, mos
     assert figures["swing_max"] == pytest.approx(most, abs=1e-6)
 
 
-@pytest.mark.parametrize("latch", ["3", "4"])
-def test_latch_holding_against_the_opposite_d_is_judged(tmp_path, latch):
+@pytest.mark.parametrize("latch, narrowed, other", [("3", "swing_opposite_sym", "swing_opposite_asym"),
+                                                     ("4", "swing_opposite_asym", "swing_opposite_sym")])
+def test_latch_holding_against_the_opposite_d_is_judged(tmp_path, latch, narrowed, other):
     # Held against the opposite D, each level moves 10 mV in: 0.27 V against
     # a level of the other states and 0.26 V between the two such states. No
-    # other state narrows, so only these states give the least swing.
+    # other state narrows, so only these states give the least swing, and
+    # only the narrowed latch's own figure shows it.
     result, figures = run(tmp_path, LOW | {f"u{latch}": 0.02})
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["swing_min"] == pytest.approx(0.26, abs=1e-6)
     assert figures["swing_max"] == pytest.approx(0.28, abs=1e-6)
+    assert figures[narrowed] == pytest.approx(0.26, abs=1e-6)
+    assert figures[other] == pytest.approx(0.28, abs=1e-6)
 
 
 def test_holding_latch_left_unwritten_shows_no_swing(tmp_path):

@@ -28,7 +28,7 @@ A cell with an HBT whose emitter drives VREF is a bias cell. Its reference devic
 
 ## Bias cell
 
-`clatch_vref_1` feeds VREF in every bench and in the fixture of signoff's logic checks, so every cell is biased by the library's own bias cell. `benches/bias.sp` runs it untrimmed and at both ends of its trim range (VREF_ADJ at VEE and at VEE + 1.7 V), each copy feeding one `clatch_buf_1` and one `clatch_buf_2`, and `signoff/headroom.toml` holds the trim ratios, the current on VREF_ADJ and every HBT's current against its stated one at both CI corners and over the sweep. `benches/trim.sp` feeds the level shift and both buffers, each in both input states, from a bias cell at each end of the trim range, and the row `trim_vce_max` holds every HBT of them and of the bias cell under 1.6 V at the same points. The swing and tail-current rows of the headroom bench hold the bias over the sweep (`doc/studies/sweep.rst`), but for `swing_low` in a latch holding against the opposite D with its clock from `clatch_lshift_1`, which falls under 0.266 V at hbt wcs and 2.85 V from 125 C and stands on `signoff/pending`.
+`clatch_vref_1` feeds VREF in every bench and in the fixture of signoff's logic checks, so every cell is biased by the library's own bias cell. `benches/bias.sp` runs it untrimmed and at both ends of its trim range (VREF_ADJ at VEE and at VEE + 1.7 V), each copy feeding one `clatch_buf_1` and one `clatch_buf_2`, and `signoff/headroom.toml` holds the trim ratios, the current on VREF_ADJ and every HBT's current against its stated one at both CI corners and over the sweep. `benches/trim.sp` feeds the level shift and both buffers, each in both input states, from a bias cell at each end of the trim range, and the row `trim_vce_max` holds every HBT of them and of the bias cell under 1.6 V at the same points. The swing and tail-current rows of the headroom bench hold the bias over the sweep (`doc/studies/sweep.rst`), but for `swing_low` in a latch holding against the opposite D with its clock from `clatch_lshift_1` (`doc/latches.rst`, section Headroom and swing), which stands on `signoff/pending`.
 
 ## Rule probes and margins
 
